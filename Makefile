@@ -1,0 +1,29 @@
+# Ansvelo build: netlists the xschem leaf cells and generates the compensation map.
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+
+LEAF_CELLS := bias int_amp int_fb vga_amp vga_fb
+NETLISTS := $(LEAF_CELLS:%=build/sch/%.spice)
+
+.PHONY: all netlists clean test channel
+
+all: netlists design/comp_map.spice
+
+netlists: $(NETLISTS)
+
+# xschem wants a writable HOME with a .xschem folder, and parallel runs need the undo
+# buffer in memory.
+build/sch/%.spice: design/%.sch
+	@mkdir -p build/sch build/xschem_home/.xschem
+	HOME=$(abspath build/xschem_home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $< >build/sch/$*.log 2>&1
+	@test -s $@ || { cat build/sch/$*.log; echo "netlist of $* not written"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+design/comp_map.spice: design/comp_map.tsv design/comp_map.tcl
+	tclsh design/comp_map.tcl $< $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,212 @@
+# Measurements of the Ansvelo benches, shared by their post-scripts and tested in tests/.
+# Every procedure raises an error rather than return a figure it could not measure.
+
+namespace eval measure {}
+
+# Columns of a file written by ngspice's wrdata with wr_vecnames and wr_singlescale:
+# a header of names, then rows of numbers.
+proc measure::read_columns {path {required {}}} {
+    if {![file readable $path]} { error "$path: no such file" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne ""} { lappend lines [string trim $line] }
+    }
+    if {[llength $lines] < 3} { error "$path: fewer than two rows of data" }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} { error "$path: no header line" }
+    }
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "$path: row $row has [llength $values] values, [llength $names] expected"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} { error "$path: row $row: '$value' is no number" }
+            dict lappend columns $name $value
+        }
+    }
+    foreach name $required {
+        if {![dict exists $columns $name]} { error "$path: no column '$name'" }
+    }
+    return $columns
+}
+
+# Value of a sampled signal at time t, by linear interpolation.
+proc measure::value_at {times values t} {
+    set n [llength $times]
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t lies outside the record"
+    }
+    for {set i 1} {$i < $n} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 >= $t} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set v0 [lindex $values [expr {$i - 1}]]
+            set v1 [lindex $values $i]
+            if {$t1 == $t0} { return $v1 }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return [lindex $values end]
+}
+
+# First time at or after 'from' where the signal rises through 'level'.
+proc measure::rising_cross {times values level from} {
+    set n [llength $times]
+    for {set i 1} {$i < $n} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 < $from} continue
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        if {$v0 < $level && $v1 >= $level} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            return [expr {$t0 + ($t1 - $t0) * ($level - $v0) / ($v1 - $v0)}]
+        }
+    }
+    error "the signal never rises through $level"
+}
+
+# A positive output pulse that starts at t0 and decays slowly.
+# Baseline: mean before t0. Peak: highest point in the 150 ns after t0.
+# Risetime: 10 to 90% of the amplitude on the rising edge.
+# Overshoot: the peak over the exponential decay through the points 150 ns and 300 ns after t0,
+# extrapolated back to the time of the peak, in percent (signed; below the decay is negative).
+proc measure::pulse {times values t0} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "pulse: times and values differ in length or are too few"
+    }
+    set sum 0.0
+    set count 0
+    foreach t $times v $values {
+        if {$t < $t0} { set sum [expr {$sum + $v}]; incr count }
+    }
+    if {$count == 0} { error "pulse: no samples before the pulse" }
+    set baseline [expr {$sum / $count}]
+
+    set t150 [expr {$t0 + 150e-9}]
+    set t300 [expr {$t0 + 300e-9}]
+    if {[lindex $times end] < $t300} { error "pulse: the record ends before the decay is seen" }
+    set peak -1e99
+    set tpeak $t0
+    foreach t $times v $values {
+        if {$t >= $t0 && $t <= $t150 && $v > $peak} { set peak $v; set tpeak $t }
+    }
+    set amplitude [expr {$peak - $baseline}]
+    if {$amplitude <= 0} { error "pulse: no positive pulse after the start" }
+
+    set t10 [rising_cross $times $values [expr {$baseline + 0.1 * $amplitude}] $t0]
+    set t90 [rising_cross $times $values [expr {$baseline + 0.9 * $amplitude}] $t10]
+
+    set a150 [expr {[value_at $times $values $t150] - $baseline}]
+    set a300 [expr {[value_at $times $values $t300] - $baseline}]
+    if {$a300 <= 0 || $a150 <= $a300} { error "pulse: no exponential decay between 150 and 300 ns" }
+    set tau [expr {150e-9 / log($a150 / $a300)}]
+    set decay [expr {$a150 * exp(($t150 - $tpeak) / $tau)}]
+
+    return [dict create baseline $baseline amplitude $amplitude peak_time $tpeak \
+        rise [expr {$t90 - $t10}] tau $tau \
+        overshoot_pct [expr {100.0 * ($amplitude - $decay) / $decay}]]
+}
+
+# Overshoot as the specification counts it: how far the peak exceeds the extrapolated decay,
+# zero where it stays below.
+proc measure::overshoot_only {signed_pct} {
+    return [expr {$signed_pct > 0 ? $signed_pct : 0.0}]
+}
+
+# Largest residual from the least-squares line through (x, y), in percent of the y of the largest x.
+proc measure::lsq_residual_pct {xs ys} {
+    set n [llength $xs]
+    if {$n != [llength $ys]} { error "least squares: x and y differ in length" }
+    if {$n < 3} { error "least squares: fewer than three points" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    if {$det == 0} { error "least squares: every x is the same" }
+    set slope [expr {($n * $sxy - $sx * $sy) / $det}]
+    set offset [expr {($sy - $slope * $sx) / $n}]
+    set xmax [lindex $xs 0]
+    set full [lindex $ys 0]
+    set worst 0.0
+    foreach x $xs y $ys {
+        if {$x > $xmax} { set xmax $x; set full $y }
+        set r [expr {abs($y - $offset - $slope * $x)}]
+        if {$r > $worst} { set worst $r }
+    }
+    if {$full <= 0} { error "least squares: full scale is not positive" }
+    return [expr {100.0 * $worst / $full}]
+}
+
+# Phase margin of a loop gain T = re + j im over rising frequency, where T is the return ratio
+# (positive at low frequency for negative feedback): 180 deg plus the phase of T where |T| first
+# falls through 1, with the phase unwrapped from the lowest frequency.
+proc measure::phase_margin {freqs re im} {
+    set n [llength $freqs]
+    if {$n < 2 || [llength $re] != $n || [llength $im] != $n} {
+        error "phase margin: frequency, real and imaginary parts differ in length or are too few"
+    }
+    if {[lindex $re 0] <= 0} { error "phase margin: the loop gain is not positive at the lowest frequency" }
+    set pi [expr {acos(-1)}]
+    set previous_phase 0.0
+    set phases {}
+    set mags {}
+    foreach r $re i $im {
+        set phase [expr {atan2($i, $r)}]
+        while {$phase - $previous_phase > $pi} { set phase [expr {$phase - 2 * $pi}] }
+        while {$phase - $previous_phase < -$pi} { set phase [expr {$phase + 2 * $pi}] }
+        set previous_phase $phase
+        lappend phases $phase
+        lappend mags [expr {hypot($r, $i)}]
+    }
+    if {[lindex $mags 0] <= 1} { error "phase margin: no loop gain at the lowest frequency" }
+    for {set k 1} {$k < $n} {incr k} {
+        set m0 [lindex $mags [expr {$k - 1}]]
+        set m1 [lindex $mags $k]
+        if {$m0 > 1 && $m1 <= 1} {
+            set f0 [lindex $freqs [expr {$k - 1}]]
+            set f1 [lindex $freqs $k]
+            set share [expr {log($m0) / (log($m0) - log($m1))}]
+            set p0 [lindex $phases [expr {$k - 1}]]
+            set p1 [lindex $phases $k]
+            set phase [expr {$p0 + ($p1 - $p0) * $share}]
+            set crossing [expr {exp(log($f0) + (log($f1) - log($f0)) * $share)}]
+            return [dict create pm [expr {180.0 + $phase * 180.0 / $pi}] crossover $crossing]
+        }
+    }
+    error "phase margin: the loop gain never falls through 1 in the sweep"
+}
+
+# The worst of labelled figures: 'max' or 'min'. Returns {label value}.
+proc measure::worst {figures mode} {
+    if {$mode ni {max min}} { error "worst: mode must be max or min" }
+    if {[dict size $figures] == 0} { error "worst: no figures" }
+    set best_label ""
+    set best_value ""
+    dict for {label value} $figures {
+        if {![string is double -strict $value]} { error "worst: '$value' of $label is no number" }
+        if {$best_label eq "" || ($mode eq "max" && $value > $best_value)
+                || ($mode eq "min" && $value < $best_value)} {
+            set best_label $label
+            set best_value $value
+        }
+    }
+    return [list $best_label $best_value]
+}
+
+# Figures as signoff reads them.
+proc measure::print_figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}

@@ -1,0 +1,141 @@
+# Tests of benches/measure.tcl on signals with known answers.
+
+source [file join $::root benches measure.tcl]
+
+# A pulse from 'base' that ramps linearly for 'rise' to amp*(1+bump), returns in 20 ns to an
+# exponential decay of 1 us that starts from amp at the end of the ramp.
+proc synthetic_pulse {base amp t0 rise bump} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 1400} {incr k} {
+        set t [expr {$k * 0.5e-9}]
+        set tend [expr {$t0 + $rise}]
+        if {$t < $t0} {
+            set v $base
+        } elseif {$t < $tend} {
+            set v [expr {$base + $amp * (1 + $bump) * ($t - $t0) / $rise}]
+        } else {
+            set decay [expr {$amp * exp(-($t - $tend) / 1e-6)}]
+            set back [expr {$tend + 20e-9}]
+            if {$t < $back} {
+                set v [expr {$base + $decay + $amp * $bump * ($back - $t) / 20e-9}]
+            } else {
+                set v [expr {$base + $decay}]
+            }
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+# pulse
+lassign [synthetic_pulse 0.25 0.6 50e-9 20e-9 0.0] times values
+set p [measure::pulse $times $values 50e-9]
+check_near "pulse baseline" {dict get $p baseline} 0.25 1e-9
+check_near "pulse amplitude" {dict get $p amplitude} 0.6 1e-6
+check_near "pulse risetime is 80% of the ramp" {expr {[dict get $p rise] * 1e9}} 16.0 0.05
+check_near "pulse decay time constant" {expr {[dict get $p tau] * 1e6}} 1.0 1e-3
+check_near "pulse with no overshoot" {dict get $p overshoot_pct} 0.0 0.05
+
+lassign [synthetic_pulse 0.25 0.6 50e-9 40e-9 0.03] times values
+set p [measure::pulse $times $values 50e-9]
+check_near "pulse risetime of a slower ramp" {expr {[dict get $p rise] * 1e9}} 32.0 0.05
+check_near "pulse overshoot of 3%" {dict get $p overshoot_pct} 3.0 0.05
+check_near "pulse amplitude includes the overshoot" {dict get $p amplitude} 0.618 1e-6
+
+# A peak below the decay counts as no overshoot.
+check_near "signed undershoot" {measure::overshoot_only -1.5} 0.0 0
+check_near "overshoot kept" {measure::overshoot_only 2.5} 2.5 0
+
+# A negative-going pulse has no amplitude to measure.
+lassign [synthetic_pulse 0.25 -0.3 50e-9 20e-9 0.0] times values
+check_error "pulse of the wrong sign" {measure::pulse $times $values 50e-9} "*no positive pulse*"
+check_error "pulse with no samples before the start" {measure::pulse $times $values 0} "*no samples before*"
+lassign [synthetic_pulse 0.25 0.6 50e-9 20e-9 0.0] times values
+check_error "pulse record too short" {measure::pulse [lrange $times 0 500] [lrange $values 0 500] 50e-9} "*ends before*"
+check_error "pulse with mismatched lists" {measure::pulse $times [lrange $values 1 end] 50e-9} "*differ in length*"
+
+# least squares
+check_near "points on a line" {measure::lsq_residual_pct {0.02 0.1 0.2 0.4} {0.06 0.3 0.6 1.2}} 0.0 1e-9
+check_near "middle point 0.03 high" {measure::lsq_residual_pct {0 1 2} {0 1.03 2}} 1.0 1e-9
+check_near "same, other order" {measure::lsq_residual_pct {2 1 0} {2 1.03 0}} 1.0 1e-9
+check_near "full scale is the y at the largest x" {measure::lsq_residual_pct {0 1 2} {0 2.06 4}} 1.0 1e-9
+check_error "too few points" {measure::lsq_residual_pct {0 1} {0 1}} "*fewer than three*"
+check_error "lengths differ" {measure::lsq_residual_pct {0 1 2} {0 1}} "*differ in length*"
+check_error "negative full scale" {measure::lsq_residual_pct {0 1 2} {0 -1 -2}} "*not positive*"
+
+# phase margin: two-pole loops against the analytic answer
+proc two_pole {a0 p1 p2} {
+    set freqs {}; set re {}; set im {}
+    for {set k 0} {$k <= 160} {incr k} {
+        set f [expr {10.0 ** (1 + $k / 20.0)}]
+        # T = a0 / ((1 + j f/p1)(1 + j f/p2))
+        set dr [expr {1 - ($f / $p1) * ($f / $p2)}]
+        set di [expr {$f / $p1 + $f / $p2}]
+        set den [expr {$dr * $dr + $di * $di}]
+        lappend freqs $f
+        lappend re [expr {$a0 * $dr / $den}]
+        lappend im [expr {-$a0 * $di / $den}]
+    }
+    return [list $freqs $re $im]
+}
+proc two_pole_pm {a0 p1 p2} {
+    set lo 1.0; set hi 1e10
+    for {set k 0} {$k < 200} {incr k} {
+        set f [expr {sqrt($lo * $hi)}]
+        set mag [expr {$a0 / sqrt((1 + ($f / $p1) ** 2) * (1 + ($f / $p2) ** 2))}]
+        if {$mag > 1} { set lo $f } else { set hi $f }
+    }
+    set pi [expr {acos(-1)}]
+    return [expr {180.0 - (atan($lo / $p1) + atan($lo / $p2)) * 180.0 / $pi}]
+}
+lassign [two_pole 1000 1e3 1e6] freqs re im
+set expected [two_pole_pm 1000 1e3 1e6]
+check_near "two poles, second at the unity-gain frequency" {dict get [measure::phase_margin $freqs $re $im] pm} $expected 0.5
+check_near "that margin is about 52 deg" {set expected} 51.8 0.5
+lassign [two_pole 1000 1e3 4e6] freqs re im
+check_near "two poles, second at four times" {dict get [measure::phase_margin $freqs $re $im] pm} [two_pole_pm 1000 1e3 4e6] 0.5
+# x^2 (1 + x^2/16) = 1 with x = f / 1 MHz gives x = 0.9718
+check_near "crossover of the second loop" {expr {[dict get [measure::phase_margin $freqs $re $im] crossover] / 1e6}} 0.9718 0.005
+set negated_re {}; set negated_im {}
+foreach r $re i $im { lappend negated_re [expr {-$r}]; lappend negated_im [expr {-$i}] }
+check_error "positive feedback" {measure::phase_margin $freqs $negated_re $negated_im} "*not positive*"
+check_error "no crossover" {measure::phase_margin [lrange $freqs 0 20] [lrange $re 0 20] [lrange $im 0 20]} "*never falls*"
+check_error "lengths differ" {measure::phase_margin $freqs $re [lrange $im 1 end]} "*differ in length*"
+
+# Three equal poles past 180 deg give a negative margin, which the unwrapped phase must show.
+proc three_pole {a0 p} {
+    set freqs {}; set re {}; set im {}
+    for {set k 0} {$k <= 160} {incr k} {
+        set f [expr {10.0 ** (1 + $k / 20.0)}]
+        set phase [expr {-3 * atan($f / $p)}]
+        set mag [expr {$a0 / (1 + ($f / $p) ** 2) ** 1.5}]
+        lappend freqs $f
+        lappend re [expr {$mag * cos($phase)}]
+        lappend im [expr {$mag * sin($phase)}]
+    }
+    return [list $freqs $re $im]
+}
+lassign [three_pole 100 1e4] freqs re im
+# |T| = 1 where 1 + x^2 = 100^(2/3), x = 4.5326; phase = -3 atan(x) = -232.68 deg
+check_near "three poles give a negative margin" {dict get [measure::phase_margin $freqs $re $im] pm} -52.68 0.3
+
+# worst
+check "largest of two, one order" {measure::worst {a 1.0 b 3.0} max} {b 3.0}
+check "largest of two, other order" {measure::worst {b 3.0 a 1.0} max} {b 3.0}
+check "smallest of two, one order" {measure::worst {a 1.0 b 3.0} min} {a 1.0}
+check "smallest of two, other order" {measure::worst {b 3.0 a 1.0} min} {a 1.0}
+check "negative figures" {measure::worst {a -4 b -2} min} {a -4}
+check_error "no figures" {measure::worst {} max} "*no figures*"
+check_error "garbled figure" {measure::worst {a 1.0 b nan?} max} "*no number*"
+check_error "unknown mode" {measure::worst {a 1.0} mean} "*max or min*"
+
+# files
+check "columns of a wrdata file" {lmap v [dict get [measure::read_columns [case_path wrdata_good.txt] {time v(out)}] v(out)] {format %.2f $v}} {0.25 0.26 0.30}
+check_error "missing file" {measure::read_columns [case_path no_such_file.txt]} "*no such file*"
+check_error "garbled value" {measure::read_columns [case_path wrdata_garbled.txt]} "*is no number*"
+check_error "short row" {measure::read_columns [case_path wrdata_ragged.txt]} "*values, 2 expected*"
+check_error "no header" {measure::read_columns [case_path wrdata_no_header.txt]} "*no header*"
+check_error "missing column" {measure::read_columns [case_path wrdata_good.txt] {time v(vint)}} "*no column*"
+check_error "empty file" {measure::read_columns [case_path wrdata_empty.txt]} "*fewer than two rows*"
