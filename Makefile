@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-LEAF_CELLS := bias int_amp int_fb vga_amp vga_fb
+LEAF_CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAF_CELLS:%=build/sch/%.spice)
 
 .PHONY: all netlists clean test channel
@@ -14,16 +14,20 @@ all: netlists design/comp_map.spice
 netlists: $(NETLISTS)
 
 # xschem wants a writable HOME with a .xschem folder, and parallel runs need the undo
-# buffer in memory.
+# buffer in memory. A pin left off its label lands on xschem's netN, so such names fail the build.
 build/sch/%.spice: design/%.sch
 	@mkdir -p build/sch build/xschem_home/.xschem
 	HOME=$(abspath build/xschem_home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o build/sch $< >build/sch/$*.log 2>&1
 	@test -s $@ || { cat build/sch/$*.log; echo "netlist of $* not written"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+	@! grep -nE '(^|[ =])net[0-9]+( |$$)' $@ || { echo "netlist of $* has unnamed nets"; rm -f $@; exit 1; }
 
 design/comp_map.spice: design/comp_map.tsv design/comp_map.tcl
 	tclsh design/comp_map.tcl $< $@
+
+test:
+	tclsh tests/run.tcl
 
 clean:
 	rm -rf build

@@ -210,3 +210,85 @@ proc measure::worst {figures mode} {
 proc measure::print_figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
+
+# Integers from first to last.
+proc measure::range {first last} {
+    set values {}
+    for {set k $first} {$k <= $last} {incr k} { lappend values $k }
+    return $values
+}
+
+# Gain error of one pulse in percent (unsigned): its amplitude against the nominal charge gain
+# of the gain code, 0.5 mV/fC times (2 + 4 code/31).
+proc measure::gain_error_pct {amplitude charge code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "gain error: gain code '$code' is not 0 to 31"
+    }
+    if {$charge <= 0} { error "gain error: charge must be positive" }
+    set nominal [expr {0.5e-3 / 1e-15 * (2.0 + 4.0 * $code / 31.0) * $charge}]
+    return [expr {100.0 * abs($amplitude / $nominal - 1.0)}]
+}
+
+# The samples of a record from 'from' to 'to'. Returns {times values}.
+proc measure::window {times values from to} {
+    if {$from >= $to} { error "window: it must start before it ends" }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "window: $from to $to lies outside the record"
+    }
+    set window_times {}
+    set window_values {}
+    foreach t $times v $values {
+        if {$t >= $from && $t <= $to} { lappend window_times $t; lappend window_values $v }
+    }
+    return [list $window_times $window_values]
+}
+
+# Time after 'start' from which the signal stays within 'tolerance' of its value at 'reference'.
+# A signal still moving in the last tenth of that span has not settled.
+proc measure::settle_time {times values start reference tolerance} {
+    if {$tolerance <= 0} { error "settle time: tolerance must be positive" }
+    set final [value_at $times $values $reference]
+    set last_outside $start
+    foreach t $times v $values {
+        if {$t < $start || $t > $reference} continue
+        if {abs($v - $final) > $tolerance} { set last_outside $t }
+    }
+    if {$last_outside > $start + 0.9 * ($reference - $start)} {
+        error "settle time: the signal has not settled by $reference"
+    }
+    return [expr {$last_outside - $start}]
+}
+
+# Integrated noise of an ngspice noise2 listing ('print all' after 'setplot noise2', with one
+# summary point): a dict of 'total' and each device's rms output noise, in volts. A name that
+# extends another by '_' is one of that device's generators (thermal, 1overf, id) and is left out.
+proc measure::noise_totals {path} {
+    if {![file readable $path]} { error "$path: no such file" }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    set names [dict create]
+    set total ""
+    foreach line [split $text \n] {
+        if {![regexp {^\s*onoise_total(\S*)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        if {![string is double -strict $value]} { error "$path: '$value' is no number" }
+        if {$name eq ""} { set total $value; continue }
+        dict set names [string range $name 1 end] $value
+    }
+    if {$total eq ""} { error "$path: no onoise_total" }
+    set totals [dict create total $total]
+    dict for {name value} $names {
+        set generator 0
+        dict for {other unused} $names {
+            if {$other ne $name && [string first "${other}_" $name] == 0} { set generator 1; break }
+        }
+        if {!$generator} { dict set totals $name $value }
+    }
+    return $totals
+}
+
+# measure::pulse on the column 'signal' of a wrdata file.
+proc measure::pulse_file {path signal arrival} {
+    set columns [read_columns $path [list time $signal]]
+    return [pulse [dict get $columns time] [dict get $columns $signal] $arrival]
+}

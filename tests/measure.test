@@ -139,3 +139,7 @@ check_error "short row" {measure::read_columns [case_path wrdata_ragged.txt]} "*
 check_error "no header" {measure::read_columns [case_path wrdata_no_header.txt]} "*no header*"
 check_error "missing column" {measure::read_columns [case_path wrdata_good.txt] {time v(vint)}} "*no column*"
 check_error "empty file" {measure::read_columns [case_path wrdata_empty.txt]} "*fewer than two rows*"
+
+# pulse from a wrdata file
+check_error "pulse from a file without the column" {measure::pulse_file [case_path wrdata_good.txt] v(in) 0} "*no column*"
+check_error "pulse from a missing file" {measure::pulse_file [case_path no_such_file.txt] v(out) 0} "*no such file*"
