@@ -292,3 +292,42 @@ proc measure::pulse_file {path signal arrival} {
     set columns [read_columns $path [list time $signal]]
     return [pulse [dict get $columns time] [dict get $columns $signal] $arrival]
 }
+
+# Loop gain by Middlebrook's double injection at a break between a driver (node y) and its load
+# (node x). Voltage injection (x = y + v): Tv = -v(y)/v(x). Current injection into the joined
+# node: Ti = i_r/i_f, where i_r flows into the driver and i_f into the load. The return ratio is
+# T = (Tv Ti - 1)/(Tv + Ti + 2). Complex numbers are lists {re im}; each argument is a list of them.
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} { error "complex division by zero" }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+proc measure::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::loop_gain {vx vy ir} {
+    if {[llength $vx] != [llength $vy] || [llength $vx] != [llength $ir] || [llength $vx] == 0} {
+        error "loop gain: the injections differ in length or are empty"
+    }
+    set loop {}
+    foreach x $vx y $vy r $ir {
+        lassign [complex_divide $y $x] re im
+        set tv [list [expr {-$re}] [expr {-$im}]]
+        # the injected current is 1, so the load takes 1 - i_r and Ti = r/(1 - r); multiplied
+        # through by 1 - r, T = (Tv r - 1 + r)/((Tv + 2)(1 - r) + r), which holds for an ideal driver
+        lassign $r rr ri
+        lassign [complex_multiply $tv $r] pr pi
+        set numerator [list [expr {$pr - 1.0 + $rr}] [expr {$pi + $ri}]]
+        lassign [complex_multiply [list [expr {[lindex $tv 0] + 2.0}] [lindex $tv 1]] \
+            [list [expr {1.0 - $rr}] [expr {-$ri}]]] qr qi
+        set denominator [list [expr {$qr + $rr}] [expr {$qi + $ri}]]
+        lappend loop [complex_divide $numerator $denominator]
+    }
+    return $loop
+}

@@ -1,0 +1,13 @@
+# Post-script of the linearity bench: largest residual from the least-squares line of amplitude
+# against charge, in percent of the 0.4 pC amplitude.
+source [file join [file dirname [info script]] measure.tcl]
+
+set charges {}
+set amplitudes {}
+foreach step [measure::range 0 9] {
+    set p [measure::pulse_file [file join $env(SIGNOFF_DIR) linearity_$step.txt] v(out) 3e-6]
+    lappend charges [expr {0.02e-12 + $step * 0.38e-12 / 9}]
+    lappend amplitudes [dict get $p amplitude]
+}
+measure::print_figure inl_max_pct [measure::lsq_residual_pct $charges $amplitudes]
+measure::print_figure full_scale_v [lindex $amplitudes end]

@@ -1,0 +1,32 @@
+Ansvelo pulse bench: 0.2 pC at every gain code, 0.4 pC at codes 8, 12 and 20
+.include benches/channel.spice
+.param code=0 q=0.2e-12 tq=3e-6 q2=0 tq2=1
+
+* enabled from the start, RST and CLAMP held 88 clocks of 40 MHz
+Ven en_drive 0 {vdd}
+Vrst rst_drive 0 PWL(0 {vdd} 2.2e-6 {vdd} 2.201e-6 0)
+Vclamp clamp_drive 0 PWL(0 {vdd} 2.2e-6 {vdd} 2.201e-6 0)
+Iref BENCH IREF 10e-6
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(out)
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code = $code
+  reset
+  tran 0.5n 3.35u 2.9u
+  wrdata pulse_q200_c{$code}.txt v(out)
+  destroy all
+end
+alterparam q = 0.4e-12
+foreach code 8 12 20
+  alterparam code = $code
+  reset
+  tran 0.5n 3.35u 2.9u
+  wrdata pulse_q400_c{$code}.txt v(out)
+  destroy all
+end
+.endc
+.end

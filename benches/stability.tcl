@@ -1,0 +1,172 @@
+# Stability bench: loop gain by double injection of every feedback amplifier, and the impedance of
+# VBASE_VGA seen by the VGA's legs. The integrator loop is broken at int_amp's output, normal and
+# in reset; the VGA loop at vga_amp's output, at every gain code with its compensation code, with
+# OUT at rest and held at 0.9 V and 1.3 V.
+source [file join [file dirname [info script]] deck.tcl]
+source [file join [file dirname [info script]] measure.tcl]
+
+# Both injections at a break from y (driver) to x (load), then the vectors of both runs into one file.
+proc injections {file x y source sink} {
+    return [string map [list @FILE@ $file @X@ $x @Y@ $y @SOURCE@ $source @SINK@ $sink] {
+  ac dec 20 1k 2g
+  let vx_re = real(v(@X@))
+  let vx_im = imag(v(@X@))
+  let vy_re = real(v(@Y@))
+  let vy_im = imag(v(@Y@))
+  set voltage_plot = $curplot
+  alter @@SOURCE@[acmag] = 0
+  alter @@SINK@[acmag] = 1
+  ac dec 20 1k 2g
+  let vx_re = {$voltage_plot}.vx_re
+  let vx_im = {$voltage_plot}.vx_im
+  let vy_re = {$voltage_plot}.vy_re
+  let vy_im = {$voltage_plot}.vy_im
+  let ir_re = real(i(@SOURCE@))
+  let ir_im = imag(i(@SOURCE@))
+  wrdata @FILE@ vx_re vx_im vy_re vy_im ir_re ir_im
+  destroy all
+}]
+}
+
+proc margin_of {path} {
+    set c [measure::read_columns $path {frequency vx_re vx_im vy_re vy_im ir_re ir_im}]
+    set vx {}
+    set vy {}
+    set ir {}
+    foreach a [dict get $c vx_re] b [dict get $c vx_im] p [dict get $c vy_re] q [dict get $c vy_im] \
+            r [dict get $c ir_re] s [dict get $c ir_im] {
+        lappend vx [list $a $b]
+        lappend vy [list $p $q]
+        lappend ir [list $r $s]
+    }
+    set re {}
+    set im {}
+    foreach t [measure::loop_gain $vx $vy $ir] { lappend re [lindex $t 0]; lappend im [lindex $t 1] }
+    return [dict get [measure::phase_margin [dict get $c frequency] $re $im] pm]
+}
+
+set dir $env(SIGNOFF_DIR)
+
+# The bias block, the logic inputs at their levels and the VGA's codes, shared by the loops.
+set common {
+.include design/comp_map.spice
+.include design/integrator.spice
+.include design/vga.spice
+.param code=31 reset=0 hold=0
+Vdda VDDA 0 {vdd}
+Vbench BENCH 0 {vdd}
+Iref BENCH IREF 10e-6
+Ven EN_A 0 {vdd}
+Vrst RST 0 {vdd * reset}
+Vclamp CLAMP 0 0
+Vg4 G4 0 {vdd * code_bit(code, 4)}
+Vg3 G3 0 {vdd * code_bit(code, 3)}
+Vg2 G2 0 {vdd * code_bit(code, 2)}
+Vg1 G1 0 {vdd * code_bit(code, 1)}
+Vg0 G0 0 {vdd * code_bit(code, 0)}
+Vc2 C2 0 {vdd * code_bit(comp_code(code), 2)}
+Vc1 C1 0 {vdd * code_bit(comp_code(code), 1)}
+Vc0 C0 0 {vdd * code_bit(comp_code(code), 0)}
+Xbias VDDA 0 IREF EN_A RST IB_INT IB_VGA VBASE_INT VBASE_VGA VGATE bias
+Rwire_vbase_vga VBASE_VGA VBASE_VGA_FAR 4
+Cwire_vbase_vga VBASE_VGA_FAR 0 60f
+Xsample OUT 0 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+}
+
+# integrator loop at int_amp's output, normal and in reset, with the VGA at code 31 as its load
+set integrator $common
+append integrator {
+Xamp VDDA 0 EN_A IB_INT VBASE_INT IN AMP_OUT int_amp
+Vinject VINT AMP_OUT DC 0 AC 1
+Iinject 0 VINT DC 0 AC 0
+Xfeedback VDDA 0 IN VINT VGATE RST int_fb
+Cdetector IN 0 10p
+Cwire_in IN 0 8f
+Cwire_vint VINT 0 28f
+Xvga VDDA 0 EN_A IB_VGA VINT VBASE_VGA_FAR G4 G3 G2 G1 G0 C2 C1 C0 CLAMP OUT vga
+.control
+set wr_vecnames
+set wr_singlescale
+foreach reset 0 1
+  alterparam reset = $reset
+  reset
+}
+append integrator [injections "loop_integrator_r{\$reset}.txt" vint amp_out vinject iinject]
+append integrator "end\n.endc\n"
+deck::run stability_integrator $integrator
+dict set margins integrator [margin_of [file join $dir loop_integrator_r0.txt]]
+dict set margins integrator_reset [margin_of [file join $dir loop_integrator_r1.txt]]
+
+# VGA loop at vga_amp's output; the input sits above VBASE_INT by (hold - VBASE_INT)/gain, so
+# OUT rests at about 'hold' (at rest with hold = 0)
+set vga $common
+append vga {
+Vinput VINT VBASE_INT DC {hold > 0 ? (hold - 0.139 * vdd) / (2 + 4 * code / 31) : 0}
+Xamp VDDA 0 EN_A IB_VGA VINT FB AMP_OUT C2 C1 C0 VBASE_VGA_FAR vga_amp
+Vinject OUT AMP_OUT DC 0 AC 1
+Iinject 0 OUT DC 0 AC 0
+Xfeedback VDDA 0 OUT FB VBASE_VGA_FAR G4 G3 G2 G1 G0 CLAMP vga_fb
+Cwire_fb FB 0 10f
+Cwire_out OUT 0 15f
+.control
+set wr_vecnames
+set wr_singlescale
+foreach hold 0 0.9 1.3
+  alterparam hold = $hold
+  foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    alterparam code = $code
+    reset
+    op
+    let out_dc = v(out)
+    echo "out_c{$code}_h{$hold} = $&out_dc"
+}
+append vga [injections "loop_vga_c{\$code}_h{\$hold}.txt" out amp_out vinject iinject]
+append vga "  end\nend\n.endc\n"
+set log [deck::run stability_vga $vga]
+foreach hold {0 0.9 1.3} {
+    foreach code [measure::range 0 31] {
+        dict set vga_margins "code $code, OUT [expr {$hold == 0 ? {at rest} : "$hold V"}]" \
+            [margin_of [file join $dir loop_vga_c${code}_h$hold.txt]]
+        dict set vga_out $hold $code [deck::value $log out_c${code}_h$hold]
+    }
+}
+lassign [measure::worst $vga_margins min] where value
+dict set margins "vga, $where" $value
+
+# impedance of VBASE_VGA at the legs' end, with the VGA at code 31 as its load
+set impedance $common
+append impedance {
+Vinput VINT VBASE_INT DC 0
+Xvga VDDA 0 EN_A IB_VGA VINT VBASE_VGA_FAR G4 G3 G2 G1 G0 C2 C1 C0 CLAMP OUT vga
+Iprobe 0 VBASE_VGA_FAR DC 0 AC 1
+.control
+set wr_vecnames
+set wr_singlescale
+ac dec 20 10k 20meg
+let z = mag(v(vbase_vga_far))
+wrdata impedance.txt z
+.endc
+}
+deck::run stability_impedance $impedance
+set z [measure::read_columns [file join $dir impedance.txt] {frequency z}]
+set zmax 0.0
+foreach f [dict get $z frequency] value [dict get $z z] {
+    if {$value > $zmax} { set zmax $value; set fmax $f }
+}
+
+lassign [measure::worst $margins min] where value
+measure::print_figure pm_min_deg $value
+puts "least phase margin: $where"
+measure::print_figure pm_integrator_deg [dict get $margins integrator]
+measure::print_figure pm_integrator_reset_deg [dict get $margins integrator_reset]
+foreach hold {0 0.9 1.3} name {rest 0v9 1v3} {
+    set subset [dict create]
+    dict for {key value} $vga_margins {
+        if {[string match "*OUT [expr {$hold == 0 ? {at rest} : "$hold V"}]" $key]} { dict set subset $key $value }
+    }
+    measure::print_figure pm_vga_${name}_min_deg [lindex [measure::worst $subset min] 1]
+    measure::print_figure out_${name}_min_v [lindex [measure::worst [dict get $vga_out $hold] min] 1]
+    measure::print_figure out_${name}_max_v [lindex [measure::worst [dict get $vga_out $hold] max] 1]
+}
+measure::print_figure z_vbase_vga_max_ohm $zmax
+measure::print_figure z_vbase_vga_max_hz $fmax

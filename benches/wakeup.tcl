@@ -1,0 +1,25 @@
+# Post-script of the wake-up bench: the first pulse, 3 us after enable, against the reference
+# pulse late in the same transient, and the time at which the biases settle.
+source [file join [file dirname [info script]] measure.tcl]
+
+set enable 0.1e-6
+set first 3.1e-6
+set reference 9.1e-6
+set columns [measure::read_columns [file join $env(SIGNOFF_DIR) wakeup.txt] \
+    {time v(out) v(xcore.vbase_int) v(xcore.vbase_vga) v(xcore.vgate)}]
+set times [dict get $columns time]
+
+lassign [measure::window $times [dict get $columns v(out)] [expr {$first - 0.1e-6}] [expr {$first + 0.4e-6}]] t v
+set early [dict get [measure::pulse $t $v $first] amplitude]
+lassign [measure::window $times [dict get $columns v(out)] [expr {$reference - 0.1e-6}] [expr {$reference + 0.34e-6}]] t v
+set late [dict get [measure::pulse $t $v $reference] amplitude]
+measure::print_figure error_pct [expr {100.0 * abs($early / $late - 1.0)}]
+measure::print_figure amplitude_first_v $early
+measure::print_figure amplitude_reference_v $late
+
+# biases within 1 mV of their value just before the release of RST
+foreach node {vbase_int vbase_vga vgate} {
+    dict set settle $node [expr {1e6 * [measure::settle_time $times [dict get $columns v(xcore.$node)] $enable 2.3e-6 1e-3]}]
+}
+lassign [measure::worst $settle max] node value
+measure::print_figure bias_settle_us $value

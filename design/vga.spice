@@ -1,0 +1,12 @@
+* VGA: vga_amp with its switched feedback network vga_fb
+
+.subckt vga VDDA VSSA EN_A IB VINT VBASE_VGA G4 G3 G2 G1 G0 C2 C1 C0 CLAMP OUT
+Xamp VDDA VSSA EN_A IB VINT FB OUT C2 C1 C0 VBASE_VGA vga_amp
+Xfeedback VDDA VSSA OUT FB VBASE_VGA G4 G3 G2 G1 G0 CLAMP vga_fb
+
+* wire loads
+* FB: amplifier gate to Rf and the six legs, 80 um of met2 across the resistor array
+Cwire_fb FB VSSA 10f
+* OUT: output devices to Rf and the clamp, 80 um of 2 um met3
+Cwire_out OUT VSSA 15f
+.ends vga
