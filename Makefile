@@ -29,5 +29,12 @@ design/comp_map.spice: design/comp_map.tsv design/comp_map.tcl
 test:
 	tclsh tests/run.tcl
 
+# The channel at typical: pulses at five gain codes, their amplitudes and a plot.
+channel: all
+	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
+	signoff sim signoff/ansvelo.toml showcase --corner tt
+	cp build/signoff/ansvelo.sim.showcase/spec/showcase/tt/showcase.png build/channel.png
+	@echo "plot: build/channel.png"
+
 clean:
 	rm -rf build

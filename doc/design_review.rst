@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work by readers who had no part in it and
+had only the specification and the plan. They worked concrete cases by hand, and in one case
+(12) with single kit devices simulated, and reported only faults that they could show. A
+later case from a second reading of the plan, that triode nfets in series do not reduce the
+nonlinearity, is the same fault as finding 9 and is covered there. The table keeps each
+finding, what the plan now does about it and the run that covers it. Rows whose run is not
+built yet say so; they are on the pending list of the sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - 0.4 pC at code 31, 1.71 V and low MIM put OUT near 1.6 V, while vga_amp held its gain
+       only to 1.51 V, so the top point compressed past the 0.5% limit. No CI corner paired
+       the least supply with low passives.
+     - high
+     - vga_amp keeps 60 dB to VDDA - 0.08 V at 1.71 V with the peak feedback current, the
+       baseline budget is 20 mV 3-sigma, and ss_cold carries low passives.
+     - linearity at ss_cold and nonlinearity_mismatch there; the crossing at ff, 1.71 V,
+       85 C with low passives (not run yet)
+   * - 2
+     - A flipped voltage follower for VBASE_VGA sits one Vgs below VBASE_INT, and that Vgs
+       moves about 80 mV over corners; times G - 1 it moves the output baseline by 0.4 V.
+     - high
+     - VBASE_VGA is a unity-gain buffer of the VBASE_INT node with a sink stage and MIM
+       decoupling; the baseline budget uses G for the amplifiers' offsets and G - 1 for the
+       buffer's.
+     - pulse and gain print the baseline at every code; nonlinearity_mismatch
+   * - 3
+     - Two loops of 55 and 60 deg behind the detector's 5 ns tail overshoot about 13%, and
+       the overshoot inflates the peak and the gain error.
+     - high
+     - Both loops aim at 70 deg at the worst code and corner; the ratio uplift for the
+       ballistic deficit is set after the loops.
+     - pulse (overshoot and risetime at every code), stability
+   * - 4
+     - With RST high the reset nfet shorts Cf, the feedback factor goes to 1 while int_amp
+       drives 13.5 pF, and the loop has 13 to 27 deg of margin: it rings through the reset.
+     - high
+     - The reset nfet is in series with about 50 kohm of res_high_po, so the feedback factor
+       at crossover stays near 0.13.
+     - stability with the integrator in reset; wakeup
+   * - 5
+     - Compensation switches on the first-stage side only left an off branch hanging from OUT
+       to AC ground: 7.3 pF of output load and 48 deg at code 31.
+     - medium
+     - An off branch loads neither side: its OUT plate is unswitched and its middle floats,
+       or it is switched on both sides (finding 12 governs the OUT side).
+     - stability at every code with the off branches in place
+   * - 6
+     - The count that releases RST and CLAMP never checks the bias, so a late IREF or slow
+       biases at ss_cold release reset on unbiased amplifiers.
+     - medium
+     - IREF must be present when EN rises, and the wake-up bench turns IREF on with EN and
+       prints the time at which the biases settle, which must leave 30% of the count.
+     - wakeup (bias_settle_us)
+   * - 7
+     - A 10 ns low glitch on EN powers the analog down, but the synchroniser never samples it
+       and READY stays high over a collapsed channel.
+     - medium
+     - EN low resets the synchroniser and the state register asynchronously.
+     - seq_bench with a short EN glitch and an EN drop mid-count (the sequencer is not built
+       yet)
+   * - 8
+     - The nonlinearity terms were summed as 0.3% where they add to 0.4%, and they are
+       systematic, so they add linearly. A VGATE string that tracks VDDA and not the threshold
+       leaves the triode's Vov low at ff_hot.
+     - low
+     - The budget is summed linearly and the plan states the triode's Vov; the first fix
+       (series nfets) was wrong and is replaced by finding 9.
+     - linearity at every corner
+   * - 9
+     - Triode nfets in series with one gate and bulk act as one nfet of the summed length, so
+       at Vov = 0.3 V the conductance sags 33% at full scale with one or four devices, and the
+       linear sum of the nonlinearity terms reaches 0.6%.
+     - high
+     - One long triode nfet at a Vov of about 0.7 V at tt, its length set for 500 kohm; the
+       term falls to about 0.17%.
+     - linearity at every corner; nonlinearity_mismatch
+   * - 10
+     - In power-down the class-AB output gates and the VBASE_VGA sink keep their active
+       voltages, and with CLAMP on a path runs from VDDA through the output pfet, the clamp
+       and the sink: tens to hundreds of uA at ff_hot.
+     - high
+     - Every gate that would float in power-down is tied to its off rail, and OUT is held low
+       through an nfet with no path to VDDA.
+     - pdcurrent at ff_hot, from an enabled start and from the worst start
+   * - 11
+     - The legs' current crosses VBASE_VGA, so its impedance Z takes gain: about Z/4.5 kohm
+       at code 31. A 20 pF decoupling capacitor puts code 0's gain error past 5%.
+     - medium
+     - Z stays within 40 ohm from DC to 20 MHz, with the sink idling at three times the legs'
+       peak current or more.
+     - stability prints the impedance of VBASE_VGA; pulse prints the gain error at every code
+       with the bias block in place
+   * - 12
+     - A plain transmission gate at OUT barely conducts from 0.9 to 1.2 V at 1.71 V, so the
+       C and 2C branches drop out at the peak of 0.4 pC at code 12 and the margin falls to
+       about 56 deg. No run looked there.
+     - medium
+     - Every compensation switch conducts over its node's range at 1.71 V and ss_cold; the
+       OUT side is unswitched or uses lvt devices sized for their worst on-resistance.
+     - stability with OUT held at 0.9 V and 1.3 V; pulse at 0.4 pC at codes 8, 12 and 20
+   * - 13
+     - The planted decay fault, a VGATE tap moved for a 0.3 us decay, lowers the gain only 5
+       to 6%, inside every limit but the tt gain error, and after finding 9 no tap reaches
+       0.3 us.
+     - medium
+     - The fault is planted as the triode nfet's length entered at a tenth: a decay near
+       0.1 us and a gain 16 to 19% low.
+     - the fault entry on the gain row (not planted yet)
+   * - 14
+     - The count starts after the synchroniser, so 80 clocks release reset at 2.05 us and leave
+       less than 30% of the count over the biases' 1.5 us at ss_cold.
+     - medium
+     - 88 clocks: release at 2.25 us, READY at 2.45 us, 34% spare.
+     - wakeup at every corner with the settling time printed; seq_bench
+   * - 15
+     - A pfet_01v8 input pair at the VGA's highest input, 0.48 V, puts its source at about
+       1.69 V at ss_cold, so its tail leaves saturation at 1.71 V.
+     - high
+     - Both input pairs are pfet_01v8_lvt.
+     - linearity at ss_cold; nonlinearity_mismatch
