@@ -331,3 +331,18 @@ proc measure::loop_gain {vx vy ir} {
     }
     return $loop
 }
+
+# Loop gain by Blackman's impedance relation at a port whose short kills the loop: with the
+# controlling node held at AC ground the port shows Zopen, in the working loop Zclosed, and the
+# return ratio is T = Zopen/Zclosed - 1. Complex numbers are lists {re im}.
+proc measure::blackman_loop_gain {zopen zclosed} {
+    if {[llength $zopen] != [llength $zclosed] || [llength $zopen] == 0} {
+        error "blackman: the impedances differ in length or are empty"
+    }
+    set loop {}
+    foreach open $zopen closed $zclosed {
+        lassign [complex_divide $open $closed] re im
+        lappend loop [list [expr {$re - 1.0}] $im]
+    }
+    return $loop
+}

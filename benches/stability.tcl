@@ -1,5 +1,5 @@
-# Stability bench: loop gain by double injection of every feedback amplifier, and the impedance of
-# VBASE_VGA seen by the VGA's legs. The integrator loop is broken at int_amp's output, normal and
+# Stability bench: the loop gain of every feedback amplifier, and the impedance of VBASE_VGA seen by
+# the VGA's legs. The integrator loop is broken at int_amp's output, normal and
 # in reset; the VGA loop at vga_amp's output, at every gain code with its compensation code, with
 # OUT at rest and held at 0.9 V and 1.3 V.
 source [file join [file dirname [info script]] deck.tcl]
@@ -133,26 +133,55 @@ foreach hold {0 0.9 1.3} {
 lassign [measure::worst $vga_margins min] where value
 dict set margins "vga, $where" $value
 
-# impedance of VBASE_VGA at the legs' end, with the VGA at code 31 as its load
+# VBASE_VGA with the VGA at code 31 as its load: the impedance at the legs' end, and the buffer's
+# loop by Blackman's relation at its output, whose short kills the loop. The open loop holds the
+# sink's gate at AC ground through a large capacitor.
 set impedance $common
 append impedance {
+.param hold_sink=1e-18
 Vinput VINT VBASE_INT DC 0
 Xvga VDDA 0 EN_A IB_VGA VINT VBASE_VGA_FAR G4 G3 G2 G1 G0 C2 C1 C0 CLAMP OUT vga
 Iprobe 0 VBASE_VGA_FAR DC 0 AC 1
+Ibuffer 0 VBASE_VGA DC 0 AC 0
+Chold_sink xbias.sink_gate 0 {hold_sink}
 .control
 set wr_vecnames
 set wr_singlescale
 ac dec 20 10k 20meg
 let z = mag(v(vbase_vga_far))
 wrdata impedance.txt z
+destroy all
+foreach hold_sink 1e-18 1
+  alterparam hold_sink = $hold_sink
+  reset
+  alter @iprobe[acmag] = 0
+  alter @ibuffer[acmag] = 1
+  ac dec 20 10k 2g
+  let z_re = real(v(vbase_vga))
+  let z_im = imag(v(vbase_vga))
+  wrdata buffer_{$hold_sink}.txt z_re z_im
+  destroy all
+end
 .endc
 }
-deck::run stability_impedance $impedance
+deck::run stability_vbase_vga $impedance
 set z [measure::read_columns [file join $dir impedance.txt] {frequency z}]
 set zmax 0.0
 foreach f [dict get $z frequency] value [dict get $z z] {
     if {$value > $zmax} { set zmax $value; set fmax $f }
 }
+set closed [measure::read_columns [file join $dir buffer_1e-18.txt] {frequency z_re z_im}]
+set open [measure::read_columns [file join $dir buffer_1.txt] {frequency z_re z_im}]
+set zclosed {}
+set zopen {}
+foreach a [dict get $closed z_re] b [dict get $closed z_im] c [dict get $open z_re] d [dict get $open z_im] {
+    lappend zclosed [list $a $b]
+    lappend zopen [list $c $d]
+}
+set re {}
+set im {}
+foreach t [measure::blackman_loop_gain $zopen $zclosed] { lappend re [lindex $t 0]; lappend im [lindex $t 1] }
+dict set margins vbase_vga_buffer [dict get [measure::phase_margin [dict get $closed frequency] $re $im] pm]
 
 lassign [measure::worst $margins min] where value
 measure::print_figure pm_min_deg $value
@@ -168,5 +197,6 @@ foreach hold {0 0.9 1.3} name {rest 0v9 1v3} {
     measure::print_figure out_${name}_min_v [lindex [measure::worst [dict get $vga_out $hold] min] 1]
     measure::print_figure out_${name}_max_v [lindex [measure::worst [dict get $vga_out $hold] max] 1]
 }
+measure::print_figure pm_buffer_deg [dict get $margins vbase_vga_buffer]
 measure::print_figure z_vbase_vga_max_ohm $zmax
 measure::print_figure z_vbase_vga_max_hz $fmax

@@ -75,3 +75,32 @@ check_error "division by zero" {measure::complex_divide {1 0} {0 0}} "*by zero*"
 
 # An ideal driver takes the whole injected current: the voltage injection alone is then exact.
 check_near "ideal driver" {lindex [measure::loop_gain {{0.001 0.0}} {{-0.999 0.0}} {{1.0 0.0}}] 0 0} 999.0 1e-9
+
+# Blackman: a port of 1 kohm || 10 pF inside a loop T = 100/(1 + jf/100 kHz)/(1 + jf/15.9 MHz),
+# whose short kills the loop; Zclosed = Zopen/(1 + T). Recovered at three frequencies, then its
+# margin: crossover at 8.76 MHz, 180 - 89.35 - 28.84 = 61.8 deg.
+set freqs {}
+set zopen {}
+set zclosed {}
+set exact {}
+for {set k 0} {$k <= 100} {incr k} {
+    set f [expr {10 ** (3 + $k * 0.05)}]
+    set w [expr {2 * acos(-1) * $f}]
+    set port [measure::complex_divide {1e3 0.0} [list 1.0 [expr {$w * 1e3 * 10e-12}]]]
+    set loop [measure::complex_divide {100.0 0.0} [list 1.0 [expr {$f / 1e5}]]]
+    set loop [measure::complex_multiply $loop [measure::complex_divide {1.0 0.0} [list 1.0 [expr {$f / 15.915e6}]]]]
+    lappend freqs $f
+    lappend zopen $port
+    lappend zclosed [measure::complex_divide $port [list [expr {1.0 + [lindex $loop 0]}] [lindex $loop 1]]]
+    lappend exact $loop
+}
+set recovered [measure::blackman_loop_gain $zopen $zclosed]
+foreach k {0 50 100} {
+    check_near "Blackman real part, point $k" {lindex $recovered $k 0} [lindex $exact $k 0] 1e-6
+    check_near "Blackman imaginary part, point $k" {lindex $recovered $k 1} [lindex $exact $k 1] 1e-6
+}
+set re {}
+set im {}
+foreach t $recovered { lappend re [lindex $t 0]; lappend im [lindex $t 1] }
+check_near "Blackman phase margin" {dict get [measure::phase_margin $freqs $re $im] pm} 61.8 0.1
+check_error "Blackman of unequal length" {measure::blackman_loop_gain {{1 0}} {}} "*differ in length*"
