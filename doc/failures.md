@@ -8,3 +8,11 @@ Each failure met while designing the channel, with its cause and its fix. Figure
 - **An lvt buffer pair could not hold 2 mV 3-sigma.** pfet_01v8_lvt's threshold mismatch coefficient is about twice pfet_01v8's, so the pair would have needed about 1000 um2 a device. The buffer's input sits at 0.25 V, where pfet_01v8 has headroom, so the pair is pfet_01v8 of 240/1. 30 mismatch draws at tt gave 1.97 mV 3-sigma.
 - **A low-gain first stage left a systematic offset.** Driving the sink directly from a low-gain stage left about 5 mV of offset. The stage now has full gain at DC with a series RC zero, and the mirror load's Vgs matches the sink's at 200 uA.
 - **The bench's bias currents rang.** At ss_cold the IB currents read 2.5% off and the settling time 2.2 us, because the bench's pfet diode loads had no junction capacitance and the trapezoidal integration rang on those nodes. Each IB node now carries 0.5 pF, which stands for the wiring and the op-amps' mirror gates.
+
+## int_amp and int_fb
+
+- **The first stage was starved and its loads noisy.** The first cut had a 400/0.5 lvt pair and nfet_01v8 loads of 100/2. The pair had 0.18 V across it, the first stage a gain of 8.5, and the loads made about 75% of 8.6 nV/rtHz (int_block, tt). VINT rests at 0.25 V, so the second-stage nfet's Vdsat fixes the loads' gate voltage near 0.72 V. The pair became 800/1 and the loads nfet_01v8_lvt of 72/4: 4.85 nV/rtHz, still above the 4 nV/rtHz budget, with the loads at half of it.
+- **The charge gain rose with the charge.** 0.4 pC gave 0.93% more than twice 0.2 pC with a 0.8 kohm nulling resistor, even with an ideal feedback resistor. The 0.4 pC step takes about 35% of the second stage's current, so 1/gm2 nears the nulling resistor and the margin falls during the step. The resistor went to 1.7 kohm: +0.25% with the triode.
+- **The triode nfet could not be one device in ngspice.** A 31 um gate fails with "could not find a valid modelname": nfet_01v8's bins stop at L = 20 um. It is drawn as two 15.5 um segments with one gate and one bulk, which act as one device of the summed length.
+- **The block's .noise run aborted.** The noise source had no AC value, and then a `save` list left the noise vectors out. The source got an AC value and the run saves all.
+- **Copies of the loop coupled through one VBASE_INT filter.** The pair's gate capacitance coupled the bench's copies and moved the margin by 0.6 deg; each copy got its own filter.
