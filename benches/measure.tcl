@@ -260,8 +260,9 @@ proc measure::settle_time {times values start reference tolerance} {
 }
 
 # Integrated noise of an ngspice noise2 listing ('print all' after 'setplot noise2', with one
-# summary point): a dict of 'total' and each device's rms output noise, in volts. A name that
-# extends another by '_' is one of that device's generators (thermal, 1overf, id) and is left out.
+# summary point): a dict of 'total' and each device's rms output noise, in volts. ngspice joins
+# the names with '_' or, for devices in subcircuits, with '.'. A name that extends another by
+# either is one of that device's generators (thermal, 1overf, id) and is left out.
 proc measure::noise_totals {path} {
     if {![file readable $path]} { error "$path: no such file" }
     set f [open $path r]
@@ -270,7 +271,7 @@ proc measure::noise_totals {path} {
     set names [dict create]
     set total ""
     foreach line [split $text \n] {
-        if {![regexp {^\s*onoise_total(\S*)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        if {![regexp {^\s*onoise_total([_.]\S+)?\s*=\s*(\S+)\s*$} $line -> name value]} continue
         if {![string is double -strict $value]} { error "$path: '$value' is no number" }
         if {$name eq ""} { set total $value; continue }
         dict set names [string range $name 1 end] $value
@@ -280,7 +281,11 @@ proc measure::noise_totals {path} {
     dict for {name value} $names {
         set generator 0
         dict for {other unused} $names {
-            if {$other ne $name && [string first "${other}_" $name] == 0} { set generator 1; break }
+            if {$other ne $name && ([string first "${other}_" $name] == 0
+                    || [string first "${other}." $name] == 0)} {
+                set generator 1
+                break
+            }
         }
         if {!$generator} { dict set totals $name $value }
     }

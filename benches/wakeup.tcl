@@ -20,6 +20,7 @@ measure::print_figure amplitude_reference_v $late
 # biases within 1 mV of their value just before the release of RST
 foreach node {vbase_int vbase_vga vgate} {
     dict set settle $node [expr {1e6 * [measure::settle_time $times [dict get $columns v(xcore.$node)] $enable 2.3e-6 1e-3]}]
+    measure::print_figure ${node}_settle_us [dict get $settle $node]
 }
 lassign [measure::worst $settle max] node value
 measure::print_figure bias_settle_us $value

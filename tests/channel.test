@@ -41,7 +41,8 @@ set totals [measure::noise_totals [case_path noise_totals.txt]]
 check_near "noise total" {dict get $totals total} 2.016552e-06 1e-12
 check_near "noise of a resistor" {dict get $totals r2} 1.008276e-06 1e-12
 check_near "noise of a transistor" {dict get $totals m.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt} 3.0e-07 1e-12
-check "generators left out" {lsort [dict keys $totals]} {m.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt r1 r2 total}
+check_near "noise of a transistor in a subcircuit" {dict get $totals m.xcore.xintegrator.xamp.xm11.msky130_fd_pr__pfet_01v8_lvt} 4.0e-07 1e-12
+check "generators left out" {lsort [dict keys $totals]} {m.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt m.xcore.xintegrator.xamp.xm11.msky130_fd_pr__pfet_01v8_lvt r1 r2 total}
 check_error "noise listing without a total" {measure::noise_totals [case_path noise_no_total.txt]} "*no onoise_total*"
 check_error "garbled noise listing" {measure::noise_totals [case_path noise_garbled.txt]} "*no number*"
 check_error "missing noise listing" {measure::noise_totals [case_path no_such_file.txt]} "*no such file*"
