@@ -45,7 +45,7 @@ Xload OUT VSSA sky130_fd_pr__cap_mim_m3_1 W=49.8 L=49.8 MF=1 m=1
 Vinject OUT OUT_AMP DC 0 AC 0
 Iinject 0 OUT DC 0 AC 0
 
-.save v(OUT) v(OUT_AMP) v(VDDA) v(C2) v(C1) v(C0) i(Vdda) i(Vinject)
+.save v(OUT) v(OUT_AMP) v(VDDA) v(C2) v(C1) v(C0) v(xamp.B) i(Vdda) i(Vinject)
 
 .control
 set num_threads=1
@@ -100,6 +100,11 @@ echo "full_scale_out_v = $&settled"
 echo "rise_ns_full_scale = $&rise"
 echo "overshoot_pct_full_scale = $&overshoot"
 echo "slew_v_per_us_full_scale = $&slew"
+* the compensation switches sit on node B and must conduct over its whole range
+meas tran switch_node_low min v(xamp.b) from=100n to=400n
+meas tran switch_node_high max v(xamp.b) from=100n to=400n
+echo "switch_node_min_v = $&switch_node_low"
+echo "switch_node_max_v = $&switch_node_high"
 alterparam step = 0.1
 
 * loop gain, with OUT at rest and held at 0.9 V and 1.3 V through the input

@@ -16,3 +16,12 @@ Each failure met while designing the channel, with its cause and its fix. Figure
 - **The triode nfet could not be one device in ngspice.** A 31 um gate fails with "could not find a valid modelname": nfet_01v8's bins stop at L = 20 um. It is drawn as two 15.5 um segments with one gate and one bulk, which act as one device of the summed length.
 - **The block's .noise run aborted.** The noise source had no AC value, and then a `save` list left the noise vectors out. The source got an AC value and the run saves all.
 - **Copies of the loop coupled through one VBASE_INT filter.** The pair's gate capacitance coupled the bench's copies and moved the margin by 0.6 deg; each copy got its own filter.
+
+## vga_amp and vga_fb
+
+- **The open-loop gain was only 63 to 67 dB.** The lvt pfet top mirror and its cascodes sat at the edge of saturation, and lvt devices have about three times the output conductance of regular ones (vga_block, tt). The mirror became regular pfets with 0.24 and 0.40 V across its two devices, the output pfet moved to a Vsg of 0.62 V and the folding sinks to L = 2: 96 to 104 dB.
+- **A wide top mirror cost 20 deg.** At 240/2 the mirror gate carried about 8 pF, whose pole near 12 MHz left 59 deg and 10% overshoot. The mirror went back to 48/1 and the margin to 80 deg.
+- **The output stage idled at 456 uA, not 250.** The short lvt output pfet, at 1.55 V of Vds, ran above its translinear diode at 0.46 V through DIBL. The output pfet went to L = 0.5 with a rescaled diode: 259 uA.
+- **Every leg read 0.9% low.** The switches' on-resistance had been taken from a test in which two switches shared nodes (61 ohm against a true 144 ohm). The switch share of each leg is now 1.49%, and the gain error is at most 0.06%.
+- **Power-down drew 3.9 uA at ff_hot.** lvt pfets leak about 0.4 uA/um at L = 0.35: the output pfet gave 1.3 uA and the floating class-AB pfet 2.2 uA, and L = 0.15 pfets in the inverters 44 nA each. A regular pfet switch now sits in the output pfet's source, an nfet switch in the floating pfet's drain, and every logic and pull-up pfet has L = 0.35: 0.5 nA.
+- **Odd and even gain codes rose differently.** The 155 kohm leg carries about 83 fF at its floating end, a doublet near 13 ns whenever leg 0 is off. The leg keeps its 1.41 um width for matching, and the compensation map absorbs the difference.
