@@ -15,11 +15,11 @@ C {devices/ipin.sym} -400 10 0 0 {name=p8 lab=G2}
 C {devices/ipin.sym} -400 40 0 0 {name=p9 lab=G1}
 C {devices/ipin.sym} -400 70 0 0 {name=p10 lab=G0}
 C {devices/ipin.sym} -400 100 0 0 {name=p11 lab=CLAMP}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RF W=1.41 L='(rf_ohms-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RF W=1.41 L='(rf_uplift*rf_ohms-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=OUT}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=FB}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 lab=VSSA}
-T {20 kohm, W 1.41 for matching} 40 40 0 0 0.2 0.2 {}
+T {20 kohm plus the uplift, W 1.41 for matching} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 0 0 0 {name=RFIXED W=1.41 L='(rf_ohms-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 -30 0 1 {name=l4 lab=FB}
 C {devices/lab_pin.sym} 320 30 0 1 {name=l5 lab=VBASE_VGA}
@@ -202,6 +202,6 @@ C {devices/lab_pin.sym} 20 1290 0 1 {name=l138 lab=CLAMP_ON}
 C {devices/lab_pin.sym} -20 1320 0 0 {name=l139 lab=CLAMP_B}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l140 lab=VSSA}
 C {devices/lab_pin.sym} 20 1320 0 1 {name=l141 lab=VSSA}
-C {devices/code_shown.sym} -400 190 0 0 {name=parameters only_toplevel=false value=".param rf_ohms=20e3 leg_ratio=7.75 switch_share=0.0149
+C {devices/code_shown.sym} -400 190 0 0 {name=parameters only_toplevel=false value=".param rf_ohms=20e3 rf_uplift=1.04 leg_ratio=7.75 switch_share=0.0149
 .param head_ohms=277.6 ohms_per_um=230.31"}
-T {leg_ratio takes the ratio uplift; R = head + sheet L at W 1.41, tt} -400 270 0 0 0.2 0.2 {}
+T {rf_uplift takes up the ballistic deficit of the 1 us decay, about 3% at tt; R = head + sheet L at W 1.41, tt} -400 270 0 0 0.2 0.2 {}
