@@ -23,17 +23,23 @@ proc deck::run {name body} {
     puts $f ".end"
     close $f
 
+    # ngspice's notes go to stderr, which is kept apart so that they never split a printed value
     set log [file join $dir $name.log]
-    set status [catch {exec sh -c "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2>&1"} message]
+    set status [catch {exec sh -c "cd '$dir' && ngspice -b '$name.sp' > '$name.log' 2> '$name.err'"} message]
     set text ""
-    if {[file readable $log]} {
-        set lf [open $log r]
-        set text [read $lf]
-        close $lf
+    set notes ""
+    foreach {path variable} [list $log text [file join $dir $name.err] notes] {
+        if {[file readable $path]} {
+            set lf [open $path r]
+            set $variable [read $lf]
+            close $lf
+        }
     }
     if {$status} { error "deck $name: ngspice failed: $message; see $log" }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)} $line]} { error "deck $name: ngspice: $line; see $log" }
+    foreach line [split "$text\n$notes" \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|non-existent node} $line]} {
+            error "deck $name: ngspice: $line; see $log"
+        }
     }
     return $text
 }

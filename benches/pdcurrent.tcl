@@ -4,8 +4,20 @@
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
-# nodes that could float in power-down, with the rail at which each conducts most
-set worst_start {}
+# nodes that could float in power-down, with the rail at which each device conducts most:
+# the VGA's class-AB output gates, the VBASE_VGA buffer's sink and pull-up gates, the
+# integrator's second stage, and OUT with VBASE_VGA high
+set worst_start {
+    xcore.xvga.xamp.a 0
+    xcore.xvga.xamp.b vdd
+    xcore.xbias.sink_gate vdd
+    xcore.xbias.pbias 0
+    xcore.xintegrator.xamp.stage1 vdd
+    xcore.ib_int 0
+    xcore.ib_vga 0
+    xcore.vbase_vga vdd
+    out vdd
+}
 
 set common {
 .include benches/channel.spice
@@ -40,7 +52,7 @@ meas tran idd avg i(vdda) from=10u to=12u
 .endc
 }
 foreach {node rail} $worst_start {
-    append from_worst ".ic v($node) = $rail\n"
+    append from_worst ".ic v($node) = {$rail}\n"
 }
 
 dict set current enabled_start [expr {-1e6 * [deck::value [deck::run pdcurrent_enabled $from_enabled] idd]}]
