@@ -84,7 +84,8 @@ built yet say so; they are on the pending list of the sign-off.
        linear sum of the nonlinearity terms reaches 0.6%.
      - high
      - One long triode nfet at a Vov of about 0.7 V at tt, its length set for 500 kohm; the
-       term falls to about 0.17%.
+       term falls to about 0.17%. The kit's nfet model has no bin beyond L = 20 um, so the
+       31 um gate is simulated as two segments of one gate, which is the same device.
      - linearity at every corner; nonlinearity_mismatch
    * - 10
      - In power-down the class-AB output gates and the VBASE_VGA sink keep their active
@@ -117,7 +118,8 @@ built yet say so; they are on the pending list of the sign-off.
      - medium
      - The fault is planted as the triode nfet's length entered at a tenth: a decay near
        0.1 us and a gain 16 to 19% low.
-     - the fault entry on the gain row (not planted yet)
+     - the planted fault decay_length_tenth on the code-31 gain row: 2.05 mV/fC at ff_hot
+       against the 2.4 mV/fC floor (gain bench, schematic)
    * - 14
      - The count starts after the synchroniser, so 80 clocks release reset at 2.05 us and leave
        less than 30% of the count over the biases' 1.5 us at ss_cold.
