@@ -1,4 +1,4 @@
-VGA leaf cells: step response at gain codes 0, 8, 16 and 31, loop gain at codes 0, 16 and 31
+VGA leaf cells: step response at gain codes 0, 8, 16 and 31, loop gain at codes 0, 16 and 31, output noise at code 31
 .include design/comp_map.spice
 
 .param gcode=0
@@ -184,5 +184,23 @@ meas tran out_held avg v(out) from=1.5u to=2u
 let powerdown_ua = -supply * 1e6
 echo "powerdown_ua = $&powerdown_ua"
 echo "powerdown_out_v = $&out_held"
+
+* output noise at code 31, 10 kHz to 50 MHz, from a quiet input at rest; .noise writes
+* nothing under a .save list, hence save all
+alterparam enable = 1
+alterparam base_level = 0.25
+alterparam reference = 10u
+alterparam gcode = 31
+reset
+save all
+alter @vin[dc] = 0.25
+alter @vin[acmag] = 1
+alter @vinject[acmag] = 0
+alter @iinject[acmag] = 0
+noise v(out) Vin dec 20 10k 50meg 1
+let noise_out_uv = onoise_total * 1e6
+let noise_in_uv = inoise_total * 1e6
+echo "noise_out_uv_code31 = $&noise_out_uv"
+echo "noise_in_uv_code31 = $&noise_in_uv"
 .endc
 .end

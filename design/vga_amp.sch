@@ -21,23 +21,23 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=IB}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=IB}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
 T {reference diode, 10 uA} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MPTAIL W=80 L=1 nf=10 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MPTAIL W=160 L=1 nf=20 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -30 0 1 {name=l5 lab=VDDA}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l6 lab=IB}
 C {devices/lab_pin.sym} 340 30 0 1 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 340 0 0 1 {name=l8 lab=VDDA}
-T {tail 100 uA} 360 40 0 0 0.2 0.2 {}
+T {tail 200 uA} 360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MPBN W=8 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l10 lab=IB}
 C {devices/lab_pin.sym} 660 30 0 1 {name=l11 lab=VBN}
 C {devices/lab_pin.sym} 660 0 0 1 {name=l12 lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MNBN W=6.6 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MNBN W=6.6 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l13 lab=VBN}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l14 lab=VBN}
-C {devices/lab_pin.sym} 980 30 0 1 {name=l15 lab=VSSA}
+C {devices/lab_pin.sym} 980 30 0 1 {name=l15 lab=BN_SOURCE}
 C {devices/lab_pin.sym} 980 0 0 1 {name=l16 lab=VSSA}
-T {sink reference, L 2 like the sinks} 1000 40 0 0 0.2 0.2 {}
+T {sink reference, degenerated like the sinks} 1000 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 0 0 0 {name=MPCN W=8 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l17 lab=VDDA}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l18 lab=IB}
@@ -46,13 +46,13 @@ C {devices/lab_pin.sym} 1300 0 0 1 {name=l20 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MNCN W=0.5 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l21 lab=VCN}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l22 lab=VCN}
-C {devices/lab_pin.sym} 1620 30 0 1 {name=l23 lab=VSSA}
+C {devices/lab_pin.sym} 1620 30 0 1 {name=l23 lab=CN_SOURCE}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l24 lab=VSSA}
-T {cascode bias: sinks get Vds 0.24} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNCP W=6.6 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+T {cascode bias: folding nodes at 0.29 V, sinks get Vds 0.16} 1640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MNCP W=6.6 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l25 lab=VCP}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=VBN}
-C {devices/lab_pin.sym} 20 250 0 1 {name=l27 lab=VSSA}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l27 lab=CP_SOURCE}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l28 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 320 220 0 0 {name=MPCP W=2 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 190 0 1 {name=l29 lab=VDDA}
@@ -77,10 +77,10 @@ C {devices/lab_pin.sym} 1260 220 0 0 {name=l42 lab=NS1}
 C {devices/lab_pin.sym} 1300 250 0 1 {name=l43 lab=VSSA}
 C {devices/lab_pin.sym} 1300 220 0 1 {name=l44 lab=VSSA}
 T {1/25 of MNOUT: 260 uA idle} 1320 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MNABP W=6.6 L=2 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 220 0 0 {name=MNABP W=6.6 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 190 0 1 {name=l45 lab=VBP_AB}
 C {devices/lab_pin.sym} 1580 220 0 0 {name=l46 lab=VBN}
-C {devices/lab_pin.sym} 1620 250 0 1 {name=l47 lab=VSSA}
+C {devices/lab_pin.sym} 1620 250 0 1 {name=l47 lab=ABP_SOURCE}
 C {devices/lab_pin.sym} 1620 220 0 1 {name=l48 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 440 0 0 {name=MPAB2 W=5.2 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l49 lab=PS1}
@@ -100,72 +100,72 @@ C {devices/lab_pin.sym} 620 440 0 0 {name=l58 lab=PS1}
 C {devices/lab_pin.sym} 660 470 0 1 {name=l59 lab=PS1}
 C {devices/lab_pin.sym} 660 440 0 1 {name=l60 lab=VDDA}
 T {sets the idle current with MNAB1} 680 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 440 0 0 {name=MPINP W=40 L=0.5 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 440 0 0 {name=MPINP W=80 L=0.5 nf=8 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 410 0 1 {name=l61 lab=TAIL}
 C {devices/lab_pin.sym} 940 440 0 0 {name=l62 lab=INP}
 C {devices/lab_pin.sym} 980 470 0 1 {name=l63 lab=F2}
 C {devices/lab_pin.sym} 980 440 0 1 {name=l64 lab=TAIL}
-T {lvt pair for 0.48 V in, gm 0.54 mS} 1000 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 440 0 0 {name=MPINN W=40 L=0.5 nf=4 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair for 0.48 V in: 100 uA a side, gm 1.07 mS} 1000 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 440 0 0 {name=MPINN W=80 L=0.5 nf=8 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1300 410 0 1 {name=l65 lab=TAIL}
 C {devices/lab_pin.sym} 1260 440 0 0 {name=l66 lab=INN}
 C {devices/lab_pin.sym} 1300 470 0 1 {name=l67 lab=F1}
 C {devices/lab_pin.sym} 1300 440 0 1 {name=l68 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MNSINK1 W=66 L=2 nf=10 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=MNSINK1 W=132 L=1 nf=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 410 0 1 {name=l69 lab=F1}
 C {devices/lab_pin.sym} 1580 440 0 0 {name=l70 lab=VBN}
-C {devices/lab_pin.sym} 1620 470 0 1 {name=l71 lab=VSSA}
+C {devices/lab_pin.sym} 1620 470 0 1 {name=l71 lab=SINK1_SOURCE}
 C {devices/lab_pin.sym} 1620 440 0 1 {name=l72 lab=VSSA}
-T {folding sinks 95 uA, L 2 for output resistance} 1640 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNSINK2 W=66 L=2 nf=10 model=nfet_01v8 spiceprefix=X}
+T {folding sinks 195 uA; degenerated, so L 1 will do} 1640 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNSINK2 W=132 L=1 nf=12 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l73 lab=F2}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l74 lab=VBN}
-C {devices/lab_pin.sym} 20 690 0 1 {name=l75 lab=VSSA}
+C {devices/lab_pin.sym} 20 690 0 1 {name=l75 lab=SINK2_SOURCE}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l76 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 320 660 0 0 {name=MNCAS1 W=16 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 660 0 0 {name=MNCAS1 W=32 L=1 nf=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 630 0 1 {name=l77 lab=MG}
 C {devices/lab_pin.sym} 300 660 0 0 {name=l78 lab=VCN}
 C {devices/lab_pin.sym} 340 690 0 1 {name=l79 lab=F1}
 C {devices/lab_pin.sym} 340 660 0 1 {name=l80 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=MNCAS2 W=16 L=1 nf=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=MNCAS2 W=32 L=1 nf=4 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 660 630 0 1 {name=l81 lab=B}
 C {devices/lab_pin.sym} 620 660 0 0 {name=l82 lab=VCN}
 C {devices/lab_pin.sym} 660 690 0 1 {name=l83 lab=F2}
 C {devices/lab_pin.sym} 660 660 0 1 {name=l84 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 960 660 0 0 {name=MPTOP1 W=48 L=1 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 660 0 0 {name=MPTOP1 W=96 L=1 nf=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 980 630 0 1 {name=l85 lab=VDDA}
 C {devices/lab_pin.sym} 940 660 0 0 {name=l86 lab=MG}
 C {devices/lab_pin.sym} 980 690 0 1 {name=l87 lab=T1}
 C {devices/lab_pin.sym} 980 660 0 1 {name=l88 lab=VDDA}
 T {regular pfet: lvt has 3x the gds} 1000 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 660 0 0 {name=MPTOP2 W=48 L=1 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 660 0 0 {name=MPTOP2 W=96 L=1 nf=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 630 0 1 {name=l89 lab=VDDA}
 C {devices/lab_pin.sym} 1260 660 0 0 {name=l90 lab=MG}
 C {devices/lab_pin.sym} 1300 690 0 1 {name=l91 lab=T2}
 C {devices/lab_pin.sym} 1300 660 0 1 {name=l92 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 660 0 0 {name=MPCAS1 W=60 L=0.5 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 660 0 0 {name=MPCAS1 W=120 L=0.5 nf=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l93 lab=T1}
 C {devices/lab_pin.sym} 1580 660 0 0 {name=l94 lab=VCP}
 C {devices/lab_pin.sym} 1620 690 0 1 {name=l95 lab=MG}
 C {devices/lab_pin.sym} 1620 660 0 1 {name=l96 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MPCAS2 W=60 L=0.5 nf=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=MPCAS2 W=120 L=0.5 nf=8 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l97 lab=T2}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l98 lab=VCP}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l99 lab=A}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l100 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 880 0 0 {name=MPFLOAT W=13 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 880 0 0 {name=MPFLOAT W=26 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 340 850 0 1 {name=l101 lab=A}
 C {devices/lab_pin.sym} 300 880 0 0 {name=l102 lab=VBP_AB}
 C {devices/lab_pin.sym} 340 910 0 1 {name=l103 lab=FLOAT_P}
 C {devices/lab_pin.sym} 340 880 0 1 {name=l104 lab=VDDA}
-T {floating class-AB control, 17 and 28 uA} 360 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 880 0 0 {name=MNFLOATEN W=2 L=0.35 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+T {floating class-AB control, 33 and 62 uA} 360 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 880 0 0 {name=MNFLOATEN W=4 L=0.35 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 850 0 1 {name=l105 lab=FLOAT_P}
 C {devices/lab_pin.sym} 620 880 0 0 {name=l106 lab=EN_ON}
 C {devices/lab_pin.sym} 660 910 0 1 {name=l107 lab=B}
 C {devices/lab_pin.sym} 660 880 0 1 {name=l108 lab=VSSA}
 T {cuts the lvt leak from A to B in power-down} 680 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 880 0 0 {name=MNFLOAT W=3.7 L=0.25 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 960 880 0 0 {name=MNFLOAT W=7.4 L=0.25 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 850 0 1 {name=l109 lab=A}
 C {devices/lab_pin.sym} 940 880 0 0 {name=l110 lab=VBN_AB}
 C {devices/lab_pin.sym} 980 910 0 1 {name=l111 lab=B}
@@ -188,52 +188,52 @@ C {devices/lab_pin.sym} -20 1100 0 0 {name=l122 lab=B}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l123 lab=VSSA}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l124 lab=VSSA}
 T {gm 3.4 mS at 260 uA} 40 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1100 0 0 {name=CCFIXED W=17.6 L=17.6 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1100 0 0 {name=CCFIXED W=23.3 L=23.3 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 320 1070 0 1 {name=l125 lab=OUT}
 C {devices/lab_pin.sym} 320 1130 0 1 {name=l126 lab=ZFIXED}
-T {0.63 pF alone at the top gain codes} 360 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 640 1100 0 0 {name=RZFIXED W=1.41 L='(3160-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
+T {1.1 pF alone at the top gain codes} 360 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 1100 0 0 {name=RZFIXED W=1.41 L='(1800-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 640 1070 0 1 {name=l127 lab=ZFIXED}
 C {devices/lab_pin.sym} 640 1130 0 1 {name=l128 lab=B}
 C {devices/lab_pin.sym} 620 1100 0 0 {name=l129 lab=VSSA}
-T {3.2 kohm: LHP zero near 80 MHz} 680 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1100 0 0 {name=CC0 W=9.8 L=9.8 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {1.8 kohm: LHP zero near 80 MHz} 680 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1100 0 0 {name=CC0 W=13.86 L=13.86 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1070 0 1 {name=l130 lab=OUT}
 C {devices/lab_pin.sym} 960 1130 0 1 {name=l131 lab=Z0}
-T {1 x 0.2 pF} 1000 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 1100 0 0 {name=RZ0 W=1.41 L='(9300-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
+T {1 x 0.4 pF} 1000 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 1100 0 0 {name=RZ0 W=1.41 L='(4650-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1280 1070 0 1 {name=l132 lab=Z0}
 C {devices/lab_pin.sym} 1280 1130 0 1 {name=l133 lab=S0}
 C {devices/lab_pin.sym} 1260 1100 0 0 {name=l134 lab=VSSA}
 T {Rz C equal in every branch, switch included} 1320 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1100 0 0 {name=MSW0 W=1 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1100 0 0 {name=MSW0 W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1070 0 1 {name=l135 lab=S0}
 C {devices/lab_pin.sym} 1580 1100 0 0 {name=l136 lab=C0_ON}
 C {devices/lab_pin.sym} 1620 1130 0 1 {name=l137 lab=B}
 C {devices/lab_pin.sym} 1620 1100 0 1 {name=l138 lab=VSSA}
 T {lvt: on over B from 0.4 to 0.9 V at 1.71 V} 1640 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=CC1 W=9.8 L=9.8 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1320 0 0 {name=CC1 W=13.86 L=13.86 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1290 0 1 {name=l139 lab=OUT}
 C {devices/lab_pin.sym} 0 1350 0 1 {name=l140 lab=Z1}
-T {2 x 0.2 pF} 40 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 320 1320 0 0 {name=RZ1 W=1.41 L='(4650-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
+T {2 x 0.4 pF} 40 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 1320 0 0 {name=RZ1 W=1.41 L='(2325-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 320 1290 0 1 {name=l141 lab=Z1}
 C {devices/lab_pin.sym} 320 1350 0 1 {name=l142 lab=S1}
 C {devices/lab_pin.sym} 300 1320 0 0 {name=l143 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1320 0 0 {name=MSW1 W=2 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 1320 0 0 {name=MSW1 W=4 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 660 1290 0 1 {name=l144 lab=S1}
 C {devices/lab_pin.sym} 620 1320 0 0 {name=l145 lab=C1_ON}
 C {devices/lab_pin.sym} 660 1350 0 1 {name=l146 lab=B}
 C {devices/lab_pin.sym} 660 1320 0 1 {name=l147 lab=VSSA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1320 0 0 {name=CC2 W=9.8 L=9.8 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1320 0 0 {name=CC2 W=13.86 L=13.86 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 960 1290 0 1 {name=l148 lab=OUT}
 C {devices/lab_pin.sym} 960 1350 0 1 {name=l149 lab=Z2}
-T {4 x 0.2 pF} 1000 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 1320 0 0 {name=RZ2 W=1.41 L='(2325-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
+T {4 x 0.4 pF} 1000 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 1320 0 0 {name=RZ2 W=1.41 L='(1162.5-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1280 1290 0 1 {name=l150 lab=Z2}
 C {devices/lab_pin.sym} 1280 1350 0 1 {name=l151 lab=S2}
 C {devices/lab_pin.sym} 1260 1320 0 0 {name=l152 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1320 0 0 {name=MSW2 W=4 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1320 0 0 {name=MSW2 W=8 L=0.15 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 1290 0 1 {name=l153 lab=S2}
 C {devices/lab_pin.sym} 1580 1320 0 0 {name=l154 lab=C2_ON}
 C {devices/lab_pin.sym} 1620 1350 0 1 {name=l155 lab=B}
@@ -374,5 +374,34 @@ C {devices/lab_pin.sym} 660 2390 0 1 {name=l261 lab=C0_ON}
 C {devices/lab_pin.sym} 620 2420 0 0 {name=l262 lab=C0_B}
 C {devices/lab_pin.sym} 660 2450 0 1 {name=l263 lab=VSSA}
 C {devices/lab_pin.sym} 660 2420 0 1 {name=l264 lab=VSSA}
-C {devices/code_shown.sym} -400 190 0 0 {name=parameters only_toplevel=false value=".param head_ohms=277.6 ohms_per_um=230.31"}
-T {res_high_po at W 1.41, tt: R = head + sheet L} -400 270 0 0 0.2 0.2 {}
+C {devices/code_shown.sym} -400 190 0 0 {name=parameters only_toplevel=false value=".param head_ohms=277.6 ohms_per_um=230.31 head_wide=72.8 ohms_per_um_wide=56.64"}
+T {res_high_po, tt: R = head + sheet L, at W 1.41 and at W 5.73 (wide)} -400 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 2640 0 0 {name=RSINK1 W=5.73 L='(700-head_wide)/ohms_per_um_wide' model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 2610 0 1 {name=l265 lab=SINK1_SOURCE}
+C {devices/lab_pin.sym} 0 2670 0 1 {name=l266 lab=VSSA}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l267 lab=VSSA}
+T {700 ohm, 0.14 V; W 5.73 for matching} 40 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 2640 0 0 {name=RSINK2 W=5.73 L='(700-head_wide)/ohms_per_um_wide' model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 320 2610 0 1 {name=l268 lab=SINK2_SOURCE}
+C {devices/lab_pin.sym} 320 2670 0 1 {name=l269 lab=VSSA}
+C {devices/lab_pin.sym} 300 2640 0 0 {name=l270 lab=VSSA}
+C {sky130_fd_pr/res_high_po.sym} 640 2640 0 0 {name=RBN W=1.41 L='(14000-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 640 2610 0 1 {name=l271 lab=BN_SOURCE}
+C {devices/lab_pin.sym} 640 2670 0 1 {name=l272 lab=VSSA}
+C {devices/lab_pin.sym} 620 2640 0 0 {name=l273 lab=VSSA}
+T {14 kohm: 20 times the sinks' degeneration} 680 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 2640 0 0 {name=RCP W=1.41 L='(14000-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 2610 0 1 {name=l274 lab=CP_SOURCE}
+C {devices/lab_pin.sym} 960 2670 0 1 {name=l275 lab=VSSA}
+C {devices/lab_pin.sym} 940 2640 0 0 {name=l276 lab=VSSA}
+T {like RBN} 1000 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 2640 0 0 {name=RABP W=1.41 L='(14000-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 2610 0 1 {name=l277 lab=ABP_SOURCE}
+C {devices/lab_pin.sym} 1280 2670 0 1 {name=l278 lab=VSSA}
+C {devices/lab_pin.sym} 1260 2640 0 0 {name=l279 lab=VSSA}
+T {like RBN} 1320 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 2640 0 0 {name=RCN W=1.41 L='(6000-head_ohms)/ohms_per_um' model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1600 2610 0 1 {name=l280 lab=CN_SOURCE}
+C {devices/lab_pin.sym} 1600 2670 0 1 {name=l281 lab=VSSA}
+C {devices/lab_pin.sym} 1580 2640 0 0 {name=l282 lab=VSSA}
+T {lifts the folding nodes over the degeneration} 1640 2680 0 0 0.2 0.2 {}
