@@ -166,7 +166,9 @@ setplot previous
 let gain = onoise_spectrum / inoise_spectrum
 let triode = "onoise.m.x2.xfb.xm1.msky130_fd_pr__nfet_01v8"^2 + "onoise.m.x2.xfb.xm2.msky130_fd_pr__nfet_01v8"^2
 let pair = "onoise.m.x2.xamp.xm11.msky130_fd_pr__pfet_01v8_lvt"^2 + "onoise.m.x2.xamp.xm12.msky130_fd_pr__pfet_01v8_lvt"^2
-let loads = "onoise.m.x2.xamp.xm13.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.x2.xamp.xm14.msky130_fd_pr__nfet_01v8_lvt"^2
+* the loads are the two degenerated sinks, their resistors included; the shift is M16 and R4
+let loads = "onoise.m.x2.xamp.xm13.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise.m.x2.xamp.xm14.msky130_fd_pr__nfet_01v8_lvt"^2 + "onoise_r.x2.xamp.xr2.rbody"^2 + "onoise_r.x2.xamp.xr2.rhead"^2 + "onoise_r.x2.xamp.xr3.rbody"^2 + "onoise_r.x2.xamp.xr3.rhead"^2
+let shift = "onoise.m.x2.xamp.xm16.msky130_fd_pr__pfet_01v8"^2 + "onoise_r.x2.xamp.xr4.rbody"^2 + "onoise_r.x2.xamp.xr4.rhead"^2
 let amp = sqrt(onoise_spectrum^2 - triode) / gain
 * 20 points a decade from 10 kHz: 100 kHz, 1 MHz and 3.16 MHz are points 20, 40 and 50
 let en_1mhz_nv = inoise_spectrum[40] * 1e9
@@ -175,11 +177,13 @@ let amp_en_1mhz_nv = amp[40] * 1e9
 let amp_en_3mhz_nv = amp[50] * 1e9
 let pair_noise_pct = 100 * pair[40] / (onoise_spectrum[40]^2 - triode[40])
 let load_noise_pct = 100 * loads[40] / (onoise_spectrum[40]^2 - triode[40])
+let shift_noise_pct = 100 * shift[40] / (onoise_spectrum[40]^2 - triode[40])
 echo "en_1mhz_nv = $&en_1mhz_nv"
 echo "amp_en_100k_nv = $&amp_en_100k_nv"
 echo "amp_en_1mhz_nv = $&amp_en_1mhz_nv"
 echo "amp_en_3mhz_nv = $&amp_en_3mhz_nv"
 echo "pair_noise_pct = $&pair_noise_pct"
 echo "load_noise_pct = $&load_noise_pct"
+echo "shift_noise_pct = $&shift_noise_pct"
 .endc
 .end

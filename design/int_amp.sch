@@ -11,6 +11,8 @@ C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=IB}
 C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=INP}
 C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=INN}
 C {devices/opin.sym} -400 -220 0 0 {name=p7 lab=OUT}
+T {Two-stage Miller op-amp. The loads are resistor-degenerated
+sinks whose common gate R4 lifts above LOAD} -400 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=DISABLE}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=EN_A}
@@ -58,60 +60,104 @@ C {devices/lab_pin.sym} 860 290 0 1 {name=l31 lab=IB}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l32 lab=VDDA}
 T {W/L 5/1: 10 uA reference diode, IB
 at VDDA - 1.23 V} 780 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 260 0 0 {name=M9 L=1 W=200 nf=40 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 230 0 1 {name=l33 lab=VDDA}
-C {devices/lab_pin.sym} 1240 260 0 0 {name=l34 lab=IB}
-C {devices/lab_pin.sym} 1280 290 0 1 {name=l35 lab=TAIL}
-C {devices/lab_pin.sym} 1280 260 0 1 {name=l36 lab=VDDA}
-T {40 units: tail 380 uA} 1200 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 260 0 0 {name=M10 L=1 W=95 nf=19 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 230 0 1 {name=l37 lab=VDDA}
-C {devices/lab_pin.sym} 1660 260 0 0 {name=l38 lab=IB}
-C {devices/lab_pin.sym} 1700 290 0 1 {name=l39 lab=OUT}
-C {devices/lab_pin.sym} 1700 260 0 1 {name=l40 lab=VDDA}
-T {19 units: 183 uA, sources 150 uA} 1620 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=R5 W=0.35 L=41 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 230 0 1 {name=l33 lab=IB}
+C {devices/lab_pin.sym} 1260 290 0 1 {name=l34 lab=IB_FILTERED}
+C {devices/lab_pin.sym} 1240 260 0 0 {name=l35 lab=VSSA}
+T {40 kohm} 1200 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 260 0 0 {name=C3 W=70 L=70 model=cap_mim_m3_1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 230 0 1 {name=l36 lab=VDDA}
+C {devices/lab_pin.sym} 1680 290 0 1 {name=l37 lab=IB_FILTERED}
+T {MIM 70 x 70, 10 pF: with R5 a
+0.3 MHz pole on the mirror gates;
+tail noise leaks through the pair's
+gds} 1620 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=M9 L=1 W=280 nf=56 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 230 0 1 {name=l40 lab=VDDA}
+C {devices/lab_pin.sym} 2080 260 0 0 {name=l41 lab=IB_FILTERED}
+C {devices/lab_pin.sym} 2120 290 0 1 {name=l42 lab=TAIL}
+C {devices/lab_pin.sym} 2120 260 0 1 {name=l43 lab=VDDA}
+T {56 units: tail 554 uA} 2040 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2520 260 0 0 {name=M10 L=1 W=95 nf=19 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2540 230 0 1 {name=l44 lab=VDDA}
+C {devices/lab_pin.sym} 2500 260 0 0 {name=l45 lab=IB_FILTERED}
+C {devices/lab_pin.sym} 2540 290 0 1 {name=l46 lab=OUT}
+C {devices/lab_pin.sym} 2540 260 0 1 {name=l47 lab=VDDA}
+T {19 units: 191 uA, sources 150 uA} 2460 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 520 0 0 {name=M11 L=1 W=800 nf=80 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 490 0 1 {name=l41 lab=TAIL}
-C {devices/lab_pin.sym} -20 520 0 0 {name=l42 lab=INN}
-C {devices/lab_pin.sym} 20 550 0 1 {name=l43 lab=LOAD}
-C {devices/lab_pin.sym} 20 520 0 1 {name=l44 lab=VDDA}
-T {lvt W/L 800/1: gm 2.9 mS, 1.9 pF on
-IN. Bulk at VDDA lifts the source to
-0.95 V, which the loads need} -60 570 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 20 490 0 1 {name=l48 lab=TAIL}
+C {devices/lab_pin.sym} -20 520 0 0 {name=l49 lab=INN}
+C {devices/lab_pin.sym} 20 550 0 1 {name=l50 lab=LOAD}
+C {devices/lab_pin.sym} 20 520 0 1 {name=l51 lab=VDDA}
+T {lvt W/L 800/1: gm 4.0 mS at 277 uA,
+2 pF on IN. Bulk at VDDA lifts the
+tail to 0.84 V at ff_hot} -60 570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 520 0 0 {name=M12 L=1 W=800 nf=80 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 440 490 0 1 {name=l45 lab=TAIL}
-C {devices/lab_pin.sym} 400 520 0 0 {name=l46 lab=INP}
-C {devices/lab_pin.sym} 440 550 0 1 {name=l47 lab=STAGE1}
-C {devices/lab_pin.sym} 440 520 0 1 {name=l48 lab=VDDA}
+C {devices/lab_pin.sym} 440 490 0 1 {name=l52 lab=TAIL}
+C {devices/lab_pin.sym} 400 520 0 0 {name=l53 lab=INP}
+C {devices/lab_pin.sym} 440 550 0 1 {name=l54 lab=STAGE1}
+C {devices/lab_pin.sym} 440 520 0 1 {name=l55 lab=VDDA}
 T {matched to M11} 360 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 520 0 0 {name=M13 L=4 W=72 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 860 490 0 1 {name=l49 lab=LOAD}
-C {devices/lab_pin.sym} 820 520 0 0 {name=l50 lab=LOAD}
-C {devices/lab_pin.sym} 860 550 0 1 {name=l51 lab=VSSA}
-C {devices/lab_pin.sym} 860 520 0 1 {name=l52 lab=VSSA}
-T {lvt W/L 72/4: gm 1.2 mS at Vgs 0.72
-V, the most overdrive the pair
-leaves room for} 780 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 520 0 0 {name=M14 L=4 W=72 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1280 490 0 1 {name=l53 lab=STAGE1}
-C {devices/lab_pin.sym} 1240 520 0 0 {name=l54 lab=LOAD}
-C {devices/lab_pin.sym} 1280 550 0 1 {name=l55 lab=VSSA}
-C {devices/lab_pin.sym} 1280 520 0 1 {name=l56 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 520 0 0 {name=M15 L=3 W=128 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1700 490 0 1 {name=l57 lab=OUT}
-C {devices/lab_pin.sym} 1660 520 0 0 {name=l58 lab=STAGE1}
-C {devices/lab_pin.sym} 1700 550 0 1 {name=l59 lab=VSSA}
-C {devices/lab_pin.sym} 1700 520 0 1 {name=l60 lab=VSSA}
-T {W/L 128/3: Vdsat 0.17 V under the
-0.25 V rest} 1620 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R1 W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 750 0 1 {name=l61 lab=STAGE1}
-C {devices/lab_pin.sym} 0 810 0 1 {name=l62 lab=MILLER}
-C {devices/lab_pin.sym} -20 780 0 0 {name=l63 lab=VSSA}
-T {1.7 kohm, well above 1/gm2 so that
-the zero stays left while a 0.4 pC
-step starves M15} -60 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 420 780 0 0 {name=C1 W=35.21 L=35.21 model=cap_mim_m3_1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 420 750 0 1 {name=l64 lab=MILLER}
-C {devices/lab_pin.sym} 420 810 0 1 {name=l65 lab=OUT}
-T {2.5 pF: GBW 140 MHz} 360 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 520 0 0 {name=M13 L=0.5 W=180 nf=60 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 860 490 0 1 {name=l56 lab=LOAD}
+C {devices/lab_pin.sym} 820 520 0 0 {name=l57 lab=SINK_GATE}
+C {devices/lab_pin.sym} 860 550 0 1 {name=l58 lab=LOAD_SINK}
+C {devices/lab_pin.sym} 860 520 0 1 {name=l59 lab=VSSA}
+T {lvt 60 fingers 3/0.5: 297 uA, the
+pair's 277 uA and the shift current.
+The gate sits R4's drop above LOAD,
+so LOAD is Vgs, not Vgs + 0.28 V} 780 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 520 0 0 {name=M14 L=0.5 W=168 nf=56 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1280 490 0 1 {name=l60 lab=STAGE1}
+C {devices/lab_pin.sym} 1240 520 0 0 {name=l61 lab=SINK_GATE}
+C {devices/lab_pin.sym} 1280 550 0 1 {name=l62 lab=STAGE1_SINK}
+C {devices/lab_pin.sym} 1280 520 0 1 {name=l63 lab=VSSA}
+T {56 fingers: 277 uA} 1200 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 520 0 0 {name=M15 L=0.5 W=114 nf=38 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1700 490 0 1 {name=l64 lab=OUT}
+C {devices/lab_pin.sym} 1660 520 0 0 {name=l65 lab=STAGE1}
+C {devices/lab_pin.sym} 1700 550 0 1 {name=l66 lab=VSSA}
+C {devices/lab_pin.sym} 1700 520 0 1 {name=l67 lab=VSSA}
+T {lvt 38 fingers 3/0.5: the sinks'
+finger current, so STAGE1 = LOAD
+at every corner; Vdsat 0.09 V} 1620 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2100 520 0 0 {name=R2 W=8.55 L=23.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 490 0 1 {name=l68 lab=LOAD_SINK}
+C {devices/lab_pin.sym} 2100 550 0 1 {name=l69 lab=VSSA}
+C {devices/lab_pin.sym} 2080 520 0 0 {name=l70 lab=VSSA}
+T {0.94 kohm, 0.28 V: the load noise is
+this resistor's, 4kT/R. Wide for
+0.2% matching} 2040 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2520 520 0 0 {name=R3 W=7.98 L=23.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2520 490 0 1 {name=l71 lab=STAGE1_SINK}
+C {devices/lab_pin.sym} 2520 550 0 1 {name=l72 lab=VSSA}
+C {devices/lab_pin.sym} 2500 520 0 0 {name=l73 lab=VSSA}
+T {R2 x 60/56} 2460 570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 780 0 0 {name=R4 W=0.69 L=33 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 750 0 1 {name=l74 lab=SINK_GATE}
+C {devices/lab_pin.sym} 0 810 0 1 {name=l75 lab=LOAD}
+C {devices/lab_pin.sym} -20 780 0 0 {name=l76 lab=VSSA}
+T {16 kohm: R2's drop plus M13's
+body effect} -60 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 420 780 0 0 {name=C2 W=31.6 L=31.6 model=cap_mim_m3_1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 750 0 1 {name=l77 lab=SINK_GATE}
+C {devices/lab_pin.sym} 420 810 0 1 {name=l78 lab=LOAD}
+T {2 pF: bypasses R4 for the
+mirror's signal} 360 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 780 0 0 {name=M16 L=1 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 750 0 1 {name=l79 lab=VDDA}
+C {devices/lab_pin.sym} 820 780 0 0 {name=l80 lab=IB_FILTERED}
+C {devices/lab_pin.sym} 860 810 0 1 {name=l81 lab=SINK_GATE}
+C {devices/lab_pin.sym} 860 780 0 1 {name=l82 lab=VDDA}
+T {2 units: 19.8 uA shift current,
+four sink fingers} 780 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 780 0 0 {name=R1 W=2.85 L=2.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1260 750 0 1 {name=l83 lab=STAGE1}
+C {devices/lab_pin.sym} 1260 810 0 1 {name=l84 lab=MILLER}
+C {devices/lab_pin.sym} 1240 780 0 0 {name=l85 lab=VSSA}
+T {0.39 kohm, a little above 1/gm15} 1200 830 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 780 0 0 {name=C1 W=33.2 L=33.2 model=cap_mim_m3_1 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1680 750 0 1 {name=l86 lab=MILLER}
+C {devices/lab_pin.sym} 1680 810 0 1 {name=l87 lab=OUT}
+T {2.2 pF: loop crossover 26 to 38
+MHz} 1620 830 0 0 0.2 0.2 {}
