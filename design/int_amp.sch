@@ -60,27 +60,15 @@ C {devices/lab_pin.sym} 860 290 0 1 {name=l31 lab=IB}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l32 lab=VDDA}
 T {W/L 5/1: 10 uA reference diode, IB
 at VDDA - 1.23 V} 780 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 260 0 0 {name=R5 W=0.35 L=41 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1260 230 0 1 {name=l33 lab=IB}
-C {devices/lab_pin.sym} 1260 290 0 1 {name=l34 lab=IB_FILTERED}
-C {devices/lab_pin.sym} 1240 260 0 0 {name=l35 lab=VSSA}
-T {40 kohm} 1200 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1680 260 0 0 {name=C3 W=70 L=70 model=cap_mim_m3_1 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 230 0 1 {name=l36 lab=VDDA}
-C {devices/lab_pin.sym} 1680 290 0 1 {name=l37 lab=IB_FILTERED}
-T {MIM 70 x 70, 10 pF: with R5 a
-0.3 MHz pole on the mirror gates;
-tail noise leaks through the pair's
-gds} 1620 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=M9 L=1 W=280 nf=56 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2120 230 0 1 {name=l40 lab=VDDA}
-C {devices/lab_pin.sym} 2080 260 0 0 {name=l41 lab=IB_FILTERED}
+C {devices/lab_pin.sym} 2080 260 0 0 {name=l41 lab=IB}
 C {devices/lab_pin.sym} 2120 290 0 1 {name=l42 lab=TAIL}
 C {devices/lab_pin.sym} 2120 260 0 1 {name=l43 lab=VDDA}
 T {56 units: tail 554 uA} 2040 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2520 260 0 0 {name=M10 L=1 W=95 nf=19 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 230 0 1 {name=l44 lab=VDDA}
-C {devices/lab_pin.sym} 2500 260 0 0 {name=l45 lab=IB_FILTERED}
+C {devices/lab_pin.sym} 2500 260 0 0 {name=l45 lab=IB}
 C {devices/lab_pin.sym} 2540 290 0 1 {name=l46 lab=OUT}
 C {devices/lab_pin.sym} 2540 260 0 1 {name=l47 lab=VDDA}
 T {19 units: 191 uA, sources 150 uA} 2460 310 0 0 0.2 0.2 {}
@@ -146,7 +134,7 @@ T {2 pF: bypasses R4 for the
 mirror's signal} 360 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 780 0 0 {name=M16 L=1 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 750 0 1 {name=l79 lab=VDDA}
-C {devices/lab_pin.sym} 820 780 0 0 {name=l80 lab=IB_FILTERED}
+C {devices/lab_pin.sym} 820 780 0 0 {name=l80 lab=IB}
 C {devices/lab_pin.sym} 860 810 0 1 {name=l81 lab=SINK_GATE}
 C {devices/lab_pin.sym} 860 780 0 1 {name=l82 lab=VDDA}
 T {2 units: 19.8 uA shift current,

@@ -26,8 +26,9 @@ Each failure met while designing the channel, with its cause and its fix. Figure
 - **Power-down drew 3.9 uA at ff_hot.** lvt pfets leak about 0.4 uA/um at L = 0.35: the output pfet gave 1.3 uA and the floating class-AB pfet 2.2 uA, and L = 0.15 pfets in the inverters 44 nA each. A regular pfet switch now sits in the output pfet's source, an nfet switch in the floating pfet's drain, and every logic and pull-up pfet has L = 0.35: 0.5 nA.
 - **Odd and even gain codes rose differently.** The 155 kohm leg carries about 83 fF at its floating end, a doublet near 13 ns whenever leg 0 is off. The leg keeps its 1.41 um width for matching, and the compensation map absorbs the difference.
 - **The input pair sat in triode at ff_hot.** At ff, 85 C the lvt pair's |Vgs| falls to 0.57 V, so the tail sits at 0.82 V, while the lvt diode loads stay at 0.70 V as their Vov grows with the lower mobility: 0.12 V across the pair against a Vdsat of 0.126 V. The first stage's gain fell to about 4, the loop's crossover from 20.7 to 8.7 MHz and the channel's risetime rose to 37 ns against the 40 ns limit (pulse, ff_hot). The loads became degenerated lvt sinks with their common gate lifted 0.32 V above the first stage's output by a resistor fed from a current source and bypassed by 2 pF, and the second stage became an lvt device at the sinks' current a finger, so its gate matches them at every corner. The pair keeps 0.31 V at ff_hot, the crossover is 26 MHz and the channel's worst risetime 24.7 ns.
-- **A replica-biased sink let the mirror's noise in.** A first try with replica-biased sinks multiplied the noise of its feed by five, and the IB diode's noise reached 31% of the amplifier's at tt. The sinks are biased within the loop, and the mirror gates are filtered by 40 kohm and 10 pF of MIM (a 0.3 MHz pole).
+- **A replica-biased sink let the mirror's noise in.** A first try with replica-biased sinks multiplied the noise of its feed by five, and the IB diode's noise reached 31% of the amplifier's at tt. The sinks are biased within the loop.
 - **The loop became overdamped.** With the smaller second stage the 1.7 kohm nulling zero fell below crossover and the margin rose to 89 to 101 deg with a risetime of 17 to 19 ns. The nulling resistor went to 0.39 kohm and the Miller capacitor to 2.2 pF.
 - **Body effect offset the level shift.** The sinks' sources at 0.27 V add about 40 mV of threshold, which put the first stage's output 30 mV from its balance point and the offset at -0.6 mV (tt) and -1.2 mV (ff_hot). The shift resistor's drop was sized for the source resistor's drop plus the body effect: 0.03 mV.
 - **The shift source's noise was multiplied.** Its current noise enters the load node through (1 + gds R) of the shift resistor: 4.8 uA into 65 kohm made it about six times the device's own. 19.8 uA into 16 kohm is near the optimum.
 - **A long shift source ran short.** A 20/8 device gave 3.3 uA for 4.8 uA, and the offset was -2 to -5 mV. It is now two mirror units of the mirror's own length.
+- **A noise filter on the mirror gates held up wake-up at ff_hot.** 40 kohm and 10 pF on int_amp's mirror gates had to be discharged by the 10 uA reference alone, so at ff_hot the tail started only after 1 us and VBASE_INT and VBASE_VGA were still moving when RST was released (wakeup, ff_hot: the biases had not settled by 2.3 us). Without the filter the channel's output noise at tt rises by 1% (0.884 to 0.893 mV) and the biases settle 1.33 us after EN at ff_hot, so the filter was removed.
