@@ -147,7 +147,7 @@ Chold_sink xbias.sink_gate 0 {hold_sink}
 .control
 set wr_vecnames
 set wr_singlescale
-ac dec 20 10k 20meg
+ac dec 20 10 20meg
 let z = mag(v(vbase_vga_far))
 wrdata impedance.txt z
 destroy all

@@ -45,7 +45,7 @@ Every figure below is from the schematic (the xschem leaf cells with the hand-wr
 | Least loop phase margin | at least 50 deg | 61.0 | 60.3 | 62.3 | stability |
 | Risetime ratio over codes (stretch) | at most 1.3 | 1.17 | 1.15 | 1.19 | pulse |
 
-The least phase margin is the VBASE_VGA buffer's in every corner. The integrator's loop has 76 to 78 deg (75 to 76 deg in reset), and the VGA's at least 74 deg over all 32 codes with OUT at rest, at 0.9 V and at 1.3 V. VBASE_VGA stays within 38 ohm from 10 kHz to 20 MHz at the legs' end, and the biases settle within 1.34 us of enable (ff_hot), 0.9 us before RST is released. In the noise run the integrator's input pair gives 30 to 38% of the output noise power, and no other device more than 6.4%. The active power has no clock yet: the sequencer that would run it is not built.
+The least phase margin is the VBASE_VGA buffer's in every corner. The integrator's loop has 76 to 78 deg (75 to 76 deg in reset), and the VGA's at least 74 deg over all 32 codes with OUT at rest, at 0.9 V and at 1.3 V. VBASE_VGA stays within 38 ohm from 10 Hz to 20 MHz at the legs' end, and the biases settle within 1.34 us of enable (ff_hot), 0.9 us before RST is released. In the noise run the integrator's input pair gives 30 to 38% of the output noise power, and no other device more than 6.4%. The active power has no clock yet: the sequencer that would run it is not built.
 
 The figures of the model, the sequencer and the layout are not measured yet; those rows stand in `signoff/pending` with the parts that are still to be built.
 
