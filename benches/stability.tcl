@@ -123,15 +123,14 @@ foreach hold 0 0.9 1.3
 append vga [injections "loop_vga_c{\$code}_h{\$hold}.txt" out amp_out vinject iinject]
 append vga "  end\nend\n.endc\n"
 set log [deck::run stability_vga $vga]
-foreach hold {0 0.9 1.3} {
+foreach hold {0 0.9 1.3} name {at_rest held_0v9 held_1v3} {
     foreach code [measure::range 0 31] {
-        dict set vga_margins "code $code, OUT [expr {$hold == 0 ? {at rest} : "$hold V"}]" \
-            [margin_of [file join $dir loop_vga_c${code}_h$hold.txt]]
-        dict set vga_out $hold $code [deck::value $log out_c${code}_h$hold]
+        dict set vga_margins $name $code [margin_of [file join $dir loop_vga_c${code}_h$hold.txt]]
+        dict set vga_out $name $code [deck::value $log out_c${code}_h$hold]
     }
+    lassign [measure::worst [dict get $vga_margins $name] min] code value
+    dict set margins "vga_code${code}_$name" $value
 }
-lassign [measure::worst $vga_margins min] where value
-dict set margins "vga, $where" $value
 
 # VBASE_VGA with the VGA at code 31 as its load: the impedance at the legs' end, and the buffer's
 # loop by Blackman's relation at its output, whose short kills the loop. The open loop holds the
@@ -188,14 +187,10 @@ measure::print_figure pm_min_deg $value
 puts "least phase margin: $where"
 measure::print_figure pm_integrator_deg [dict get $margins integrator]
 measure::print_figure pm_integrator_reset_deg [dict get $margins integrator_reset]
-foreach hold {0 0.9 1.3} name {rest 0v9 1v3} {
-    set subset [dict create]
-    dict for {key value} $vga_margins {
-        if {[string match "*OUT [expr {$hold == 0 ? {at rest} : "$hold V"}]" $key]} { dict set subset $key $value }
-    }
-    measure::print_figure pm_vga_${name}_min_deg [lindex [measure::worst $subset min] 1]
-    measure::print_figure out_${name}_min_v [lindex [measure::worst [dict get $vga_out $hold] min] 1]
-    measure::print_figure out_${name}_max_v [lindex [measure::worst [dict get $vga_out $hold] max] 1]
+foreach name {at_rest held_0v9 held_1v3} figure {rest 0v9 1v3} {
+    measure::print_figure pm_vga_${figure}_min_deg [lindex [measure::worst [dict get $vga_margins $name] min] 1]
+    measure::print_figure out_${figure}_min_v [lindex [measure::worst [dict get $vga_out $name] min] 1]
+    measure::print_figure out_${figure}_max_v [lindex [measure::worst [dict get $vga_out $name] max] 1]
 }
 measure::print_figure pm_buffer_deg [dict get $margins vbase_vga_buffer]
 measure::print_figure z_vbase_vga_max_ohm $zmax
