@@ -351,3 +351,21 @@ proc measure::blackman_loop_gain {zopen zclosed} {
     }
     return $loop
 }
+
+# Complex numbers {re im} from two columns of read_columns.
+proc measure::complex_column {columns re im} {
+    set real [dict get $columns $re]
+    set imaginary [dict get $columns $im]
+    if {[llength $real] != [llength $imaginary]} { error "complex column: $re and $im differ in length" }
+    set values {}
+    foreach a $real b $imaginary { lappend values [list $a $b] }
+    return $values
+}
+
+# measure::phase_margin of a loop gain given as complex numbers {re im}.
+proc measure::loop_phase_margin {freqs loop} {
+    set re {}
+    set im {}
+    foreach t $loop { lappend re [lindex $t 0]; lappend im [lindex $t 1] }
+    return [phase_margin $freqs $re $im]
+}

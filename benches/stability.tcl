@@ -30,19 +30,9 @@ proc injections {file x y source sink} {
 
 proc margin_of {path} {
     set c [measure::read_columns $path {frequency vx_re vx_im vy_re vy_im ir_re ir_im}]
-    set vx {}
-    set vy {}
-    set ir {}
-    foreach a [dict get $c vx_re] b [dict get $c vx_im] p [dict get $c vy_re] q [dict get $c vy_im] \
-            r [dict get $c ir_re] s [dict get $c ir_im] {
-        lappend vx [list $a $b]
-        lappend vy [list $p $q]
-        lappend ir [list $r $s]
-    }
-    set re {}
-    set im {}
-    foreach t [measure::loop_gain $vx $vy $ir] { lappend re [lindex $t 0]; lappend im [lindex $t 1] }
-    return [dict get [measure::phase_margin [dict get $c frequency] $re $im] pm]
+    set loop [measure::loop_gain [measure::complex_column $c vx_re vx_im] \
+        [measure::complex_column $c vy_re vy_im] [measure::complex_column $c ir_re ir_im]]
+    return [dict get [measure::loop_phase_margin [dict get $c frequency] $loop] pm]
 }
 
 set dir $env(SIGNOFF_DIR)
@@ -165,22 +155,11 @@ end
 }
 deck::run stability_vbase_vga $impedance
 set z [measure::read_columns [file join $dir impedance.txt] {frequency z}]
-set zmax 0.0
-foreach f [dict get $z frequency] value [dict get $z z] {
-    if {$value > $zmax} { set zmax $value; set fmax $f }
-}
+lassign [measure::worst [concat {*}[lmap f [dict get $z frequency] value [dict get $z z] {list $f $value}]] max] fmax zmax
 set closed [measure::read_columns [file join $dir buffer_1e-18.txt] {frequency z_re z_im}]
 set open [measure::read_columns [file join $dir buffer_1.txt] {frequency z_re z_im}]
-set zclosed {}
-set zopen {}
-foreach a [dict get $closed z_re] b [dict get $closed z_im] c [dict get $open z_re] d [dict get $open z_im] {
-    lappend zclosed [list $a $b]
-    lappend zopen [list $c $d]
-}
-set re {}
-set im {}
-foreach t [measure::blackman_loop_gain $zopen $zclosed] { lappend re [lindex $t 0]; lappend im [lindex $t 1] }
-dict set margins vbase_vga_buffer [dict get [measure::phase_margin [dict get $closed frequency] $re $im] pm]
+set loop [measure::blackman_loop_gain [measure::complex_column $open z_re z_im] [measure::complex_column $closed z_re z_im]]
+dict set margins vbase_vga_buffer [dict get [measure::loop_phase_margin [dict get $closed frequency] $loop] pm]
 
 lassign [measure::worst $margins min] where value
 measure::print_figure pm_min_deg $value

@@ -62,10 +62,7 @@ for {set k 0} {$k <= 120} {incr k} {
     lappend vys $vy
     lappend irs [measure::complex_multiply $v $gd]
 }
-set re {}
-set im {}
-foreach t [measure::loop_gain $vxs $vys $irs] { lappend re [lindex $t 0]; lappend im [lindex $t 1] }
-set margin [measure::phase_margin $freqs $re $im]
+set margin [measure::loop_phase_margin $freqs [measure::loop_gain $vxs $vys $irs]]
 # exact: T = 800/(1 + jf/1k)/(1 + jf/7.96M); crossover where |T| = 1
 check_near "phase margin of a two-pole loop" {dict get $margin pm} 84.3 0.5
 
@@ -99,8 +96,9 @@ foreach k {0 50 100} {
     check_near "Blackman real part, point $k" {lindex $recovered $k 0} [lindex $exact $k 0] 1e-6
     check_near "Blackman imaginary part, point $k" {lindex $recovered $k 1} [lindex $exact $k 1] 1e-6
 }
-set re {}
-set im {}
-foreach t $recovered { lappend re [lindex $t 0]; lappend im [lindex $t 1] }
-check_near "Blackman phase margin" {dict get [measure::phase_margin $freqs $re $im] pm} 61.8 0.1
+check_near "Blackman phase margin" {dict get [measure::loop_phase_margin $freqs $recovered] pm} 61.8 0.1
 check_error "Blackman of unequal length" {measure::blackman_loop_gain {{1 0}} {}} "*differ in length*"
+
+# complex numbers from columns
+check "complex column" {measure::complex_column {a {1 2} b {3 4}} a b} {{1 3} {2 4}}
+check_error "complex column of unequal length" {measure::complex_column {a {1 2} b {3}} a b} "*differ in length*"
