@@ -16,41 +16,49 @@ C {devices/opin.sym} -600 -360 0 0 {name=p9 lab=VBASE_VGA}
 C {devices/opin.sym} -600 -330 0 0 {name=p10 lab=VGATE}
 T {enable and reset buffers on VDDA} -60 -110 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MENABLE1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 40 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDDA}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=EN_A}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ENB}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MENABLE1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 440 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l5 lab=ENB}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l6 lab=EN_A}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l7 lab=VSSA}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l8 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MENABLE2P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 840 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -30 0 1 {name=l9 lab=VDDA}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l10 lab=ENB}
 C {devices/lab_pin.sym} 820 30 0 1 {name=l11 lab=EN}
 C {devices/lab_pin.sym} 820 0 0 1 {name=l12 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MENABLE2N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 1240 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 0 1 {name=l13 lab=EN}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=ENB}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l15 lab=VSSA}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l16 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MRESET1P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 1640 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 lab=VDDA}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=RST}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=RSTB}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l20 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=MRESET1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 2040 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2020 -30 0 1 {name=l21 lab=RSTB}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l22 lab=RST}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l23 lab=VSSA}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l24 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MRESET2P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 2440 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2420 -30 0 1 {name=l25 lab=VDDA}
 C {devices/lab_pin.sym} 2380 0 0 0 {name=l26 lab=RSTB}
 C {devices/lab_pin.sym} 2420 30 0 1 {name=l27 lab=RSTI}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l28 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=MRESET2N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 2840 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2820 -30 0 1 {name=l29 lab=RSTI}
 C {devices/lab_pin.sym} 2780 0 0 0 {name=l30 lab=RSTB}
 C {devices/lab_pin.sym} 2820 30 0 1 {name=l31 lab=VSSA}
@@ -143,6 +151,7 @@ C {devices/lab_pin.sym} 820 930 0 1 {name=l87 lab=VSSA}
 C {devices/lab_pin.sym} 820 900 0 1 {name=l88 lab=VSSA}
 T {Vgs matched to the sink's: no systematic offset} 740 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MLOADO L=2 W=50 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+T {as MLOADD: mirror load} 1240 940 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 870 0 1 {name=l89 lab=SINK_GATE}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=l90 lab=MIRROR}
 C {devices/lab_pin.sym} 1220 930 0 1 {name=l91 lab=VSSA}
@@ -179,14 +188,17 @@ C {devices/lab_pin.sym} 400 1230 0 1 {name=l109 lab=DIVIDER_A}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l110 lab=VSSA}
 T {0.139 VDDA from 100 k: 14 k source} 340 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=RDIVIDER2 W=1 L=89.6 model=res_high_po spiceprefix=X mult=1}
+T {divider unit} 840 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 800 1170 0 1 {name=l111 lab=DIVIDER_A}
 C {devices/lab_pin.sym} 800 1230 0 1 {name=l112 lab=DIVIDER_B}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l113 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 1200 1200 0 0 {name=RDIVIDER3 W=1 L=89.6 model=res_high_po spiceprefix=X mult=1}
+T {divider unit} 1240 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 1170 0 1 {name=l114 lab=DIVIDER_B}
 C {devices/lab_pin.sym} 1200 1230 0 1 {name=l115 lab=DIVIDER_TAP}
 C {devices/lab_pin.sym} 1180 1200 0 0 {name=l116 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 1600 1200 0 0 {name=RDIVIDER4 W=1 L=43.25 model=res_high_po spiceprefix=X mult=1}
+T {divider bottom: 0.139 VDDA} 1640 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1600 1170 0 1 {name=l117 lab=DIVIDER_TAP}
 C {devices/lab_pin.sym} 1600 1230 0 1 {name=l118 lab=VSSA}
 C {devices/lab_pin.sym} 1580 1200 0 0 {name=l119 lab=VSSA}
@@ -196,14 +208,17 @@ C {devices/lab_pin.sym} 2000 1230 0 1 {name=l121 lab=FILTER_A}
 C {devices/lab_pin.sym} 1980 1200 0 0 {name=l122 lab=VSSA}
 T {1 Mohm in four} 1940 1250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2400 1200 0 0 {name=RFILTER2 W=0.35 L=256 model=res_high_po spiceprefix=X mult=1}
+T {a quarter of the 1 Mohm filter} 2440 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 1170 0 1 {name=l123 lab=FILTER_A}
 C {devices/lab_pin.sym} 2400 1230 0 1 {name=l124 lab=FILTER_B}
 C {devices/lab_pin.sym} 2380 1200 0 0 {name=l125 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 2800 1200 0 0 {name=RFILTER3 W=0.35 L=256 model=res_high_po spiceprefix=X mult=1}
+T {a quarter of the 1 Mohm filter} 2840 1240 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2800 1170 0 1 {name=l126 lab=FILTER_B}
 C {devices/lab_pin.sym} 2800 1230 0 1 {name=l127 lab=FILTER_C}
 C {devices/lab_pin.sym} 2780 1200 0 0 {name=l128 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=RFILTER4 W=0.35 L=256 model=res_high_po spiceprefix=X mult=1}
+T {a quarter of the 1 Mohm filter} 40 1540 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l129 lab=FILTER_C}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l130 lab=VBASE_INT}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l131 lab=VSSA}
@@ -235,22 +250,27 @@ C {devices/lab_pin.sym} 800 1830 0 1 {name=l146 lab=GATE_A}
 C {devices/lab_pin.sym} 780 1800 0 0 {name=l147 lab=VSSA}
 T {six units of 64 k, 4 uA} 740 1850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 1800 0 0 {name=RGATE2 W=1 L=200 model=res_high_po spiceprefix=X mult=1}
+T {VGATE string unit} 1240 1840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 1770 0 1 {name=l148 lab=GATE_A}
 C {devices/lab_pin.sym} 1200 1830 0 1 {name=l149 lab=GATE_B}
 C {devices/lab_pin.sym} 1180 1800 0 0 {name=l150 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 1600 1800 0 0 {name=RGATE3 W=1 L=200 model=res_high_po spiceprefix=X mult=1}
+T {VGATE string unit} 1640 1840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1600 1770 0 1 {name=l151 lab=GATE_B}
 C {devices/lab_pin.sym} 1600 1830 0 1 {name=l152 lab=GATE_C}
 C {devices/lab_pin.sym} 1580 1800 0 0 {name=l153 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 2000 1800 0 0 {name=RGATE4 W=1 L=200 model=res_high_po spiceprefix=X mult=1}
+T {VGATE string unit} 2040 1840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2000 1770 0 1 {name=l154 lab=GATE_C}
 C {devices/lab_pin.sym} 2000 1830 0 1 {name=l155 lab=GATE_D}
 C {devices/lab_pin.sym} 1980 1800 0 0 {name=l156 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 2400 1800 0 0 {name=RGATE5 W=1 L=200 model=res_high_po spiceprefix=X mult=1}
+T {VGATE string unit} 2440 1840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 1770 0 1 {name=l157 lab=GATE_D}
 C {devices/lab_pin.sym} 2400 1830 0 1 {name=l158 lab=GATE_E}
 C {devices/lab_pin.sym} 2380 1800 0 0 {name=l159 lab=VSSA}
 C {sky130_fd_pr/res_high_po.sym} 2800 1800 0 0 {name=RGATE6 W=1 L=200 model=res_high_po spiceprefix=X mult=1}
+T {VGATE string unit} 2840 1840 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2800 1770 0 1 {name=l160 lab=GATE_E}
 C {devices/lab_pin.sym} 2800 1830 0 1 {name=l161 lab=VSSA}
 C {devices/lab_pin.sym} 2780 1800 0 0 {name=l162 lab=VSSA}

@@ -20,6 +20,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=VSSA}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VSSA}
 T {EN_A inverter} -60 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M2 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 460 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=VDDA}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=EN_A}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=DISABLE}
@@ -31,6 +32,7 @@ C {devices/lab_pin.sym} 860 30 0 1 {name=l11 lab=VSSA}
 C {devices/lab_pin.sym} 860 0 0 1 {name=l12 lab=VSSA}
 T {second inverter} 780 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=M4 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 1300 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1280 -30 0 1 {name=l13 lab=VDDA}
 C {devices/lab_pin.sym} 1240 0 0 0 {name=l14 lab=DISABLE}
 C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=ENABLE}

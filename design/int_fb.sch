@@ -25,6 +25,7 @@ segments, since the model stops at L
 = 20 um: 500 kohm at VGATE 1.55 V,
 Vov 0.72 V} 360 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=M2 L=15.5 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {second half of the one triode gate} 880 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l7 lab=TRIODE}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l8 lab=VGATE}
 C {devices/lab_pin.sym} 860 30 0 1 {name=l9 lab=OUT}
@@ -48,16 +49,19 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l20 lab=VSSA}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l21 lab=VSSA}
 T {RST buffer} -60 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 260 0 0 {name=M5 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 460 300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 440 230 0 1 {name=l22 lab=VDDA}
 C {devices/lab_pin.sym} 400 260 0 0 {name=l23 lab=RST}
 C {devices/lab_pin.sym} 440 290 0 1 {name=l24 lab=RESET_N}
 C {devices/lab_pin.sym} 440 260 0 1 {name=l25 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 840 260 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 880 300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l26 lab=RESET_GATE}
 C {devices/lab_pin.sym} 820 260 0 0 {name=l27 lab=RESET_N}
 C {devices/lab_pin.sym} 860 290 0 1 {name=l28 lab=VSSA}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l29 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 260 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {minimum logic: drives switch gates only} 1300 300 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1280 230 0 1 {name=l30 lab=VDDA}
 C {devices/lab_pin.sym} 1240 260 0 0 {name=l31 lab=RESET_N}
 C {devices/lab_pin.sym} 1280 290 0 1 {name=l32 lab=RESET_GATE}

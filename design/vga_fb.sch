@@ -31,6 +31,7 @@ C {devices/lab_pin.sym} 640 30 0 1 {name=l8 lab=LEG0}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l9 lab=VSSA}
 T {7.75 Rf/1 with its switch} 680 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MLEG0 W=0.45 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {W 0.45: scaled with leg 0, 1.5% of it} 1000 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 -30 0 1 {name=l10 lab=LEG0}
 C {devices/lab_pin.sym} 940 0 0 0 {name=l11 lab=G0_ON}
 C {devices/lab_pin.sym} 980 30 0 1 {name=l12 lab=VBASE_VGA}
@@ -41,6 +42,7 @@ C {devices/lab_pin.sym} 1280 30 0 1 {name=l15 lab=LEG1}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l16 lab=VSSA}
 T {7.75 Rf/2 with its switch} 1320 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MLEG1 W=0.9 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {W 0.9: scaled with leg 1, 1.5% of it} 1640 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l17 lab=LEG1}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l18 lab=G1_ON}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l19 lab=VBASE_VGA}
@@ -51,6 +53,7 @@ C {devices/lab_pin.sym} 0 250 0 1 {name=l22 lab=LEG2}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l23 lab=VSSA}
 T {7.75 Rf/4 with its switch} 40 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 220 0 0 {name=MLEG2 W=1.8 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {W 1.8: scaled with leg 2, 1.5% of it} 360 260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 340 190 0 1 {name=l24 lab=LEG2}
 C {devices/lab_pin.sym} 300 220 0 0 {name=l25 lab=G2_ON}
 C {devices/lab_pin.sym} 340 250 0 1 {name=l26 lab=VBASE_VGA}
@@ -61,6 +64,7 @@ C {devices/lab_pin.sym} 640 250 0 1 {name=l29 lab=LEG3}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l30 lab=VSSA}
 T {7.75 Rf/8 with its switch} 680 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 220 0 0 {name=MLEG3 W=3.6 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {W 3.6: scaled with leg 3, 1.5% of it} 1000 260 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 190 0 1 {name=l31 lab=LEG3}
 C {devices/lab_pin.sym} 940 220 0 0 {name=l32 lab=G3_ON}
 C {devices/lab_pin.sym} 980 250 0 1 {name=l33 lab=VBASE_VGA}
@@ -83,121 +87,145 @@ C {devices/lab_pin.sym} 20 470 0 1 {name=l44 lab=VBASE_VGA}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l45 lab=VSSA}
 T {clamp, 0.25 kohm: holds OUT under CLAMP} 40 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 440 0 0 {name=MPG4B W=1 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.35: logic pull-up, L 0.35 against leakage at ff_hot} 360 480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 340 410 0 1 {name=l46 lab=VDDA}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l47 lab=G4}
 C {devices/lab_pin.sym} 340 470 0 1 {name=l48 lab=G4_B}
 C {devices/lab_pin.sym} 340 440 0 1 {name=l49 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 640 440 0 0 {name=MNG4B W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: logic pull-down, drives one gate} 680 480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 660 410 0 1 {name=l50 lab=G4_B}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l51 lab=G4}
 C {devices/lab_pin.sym} 660 470 0 1 {name=l52 lab=VSSA}
 C {devices/lab_pin.sym} 660 440 0 1 {name=l53 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 960 440 0 0 {name=MPG4ON W=1 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.35: logic pull-up, L 0.35 against leakage at ff_hot} 1000 480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 410 0 1 {name=l54 lab=VDDA}
 C {devices/lab_pin.sym} 940 440 0 0 {name=l55 lab=G4_B}
 C {devices/lab_pin.sym} 980 470 0 1 {name=l56 lab=G4_ON}
 C {devices/lab_pin.sym} 980 440 0 1 {name=l57 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 440 0 0 {name=MNG4ON W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: logic pull-down, drives one gate} 1320 480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 410 0 1 {name=l58 lab=G4_ON}
 C {devices/lab_pin.sym} 1260 440 0 0 {name=l59 lab=G4_B}
 C {devices/lab_pin.sym} 1300 470 0 1 {name=l60 lab=VSSA}
 C {devices/lab_pin.sym} 1300 440 0 1 {name=l61 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 440 0 0 {name=MPG3B W=1 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.35: logic pull-up, L 0.35 against leakage at ff_hot} 1640 480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 410 0 1 {name=l62 lab=VDDA}
 C {devices/lab_pin.sym} 1580 440 0 0 {name=l63 lab=G3}
 C {devices/lab_pin.sym} 1620 470 0 1 {name=l64 lab=G3_B}
 C {devices/lab_pin.sym} 1620 440 0 1 {name=l65 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 660 0 0 {name=MNG3B W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: logic pull-down, drives one gate} 40 700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l66 lab=G3_B}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l67 lab=G3}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l68 lab=VSSA}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l69 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 320 660 0 0 {name=MPG3ON W=1 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.35: logic pull-up, L 0.35 against leakage at ff_hot} 360 700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 340 630 0 1 {name=l70 lab=VDDA}
 C {devices/lab_pin.sym} 300 660 0 0 {name=l71 lab=G3_B}
 C {devices/lab_pin.sym} 340 690 0 1 {name=l72 lab=G3_ON}
 C {devices/lab_pin.sym} 340 660 0 1 {name=l73 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 640 660 0 0 {name=MNG3ON W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: logic pull-down, drives one gate} 680 700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 660 630 0 1 {name=l74 lab=G3_ON}
 C {devices/lab_pin.sym} 620 660 0 0 {name=l75 lab=G3_B}
 C {devices/lab_pin.sym} 660 690 0 1 {name=l76 lab=VSSA}
 C {devices/lab_pin.sym} 660 660 0 1 {name=l77 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 960 660 0 0 {name=MPG2B W=1 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.35: logic pull-up, L 0.35 against leakage at ff_hot} 1000 700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 630 0 1 {name=l78 lab=VDDA}
 C {devices/lab_pin.sym} 940 660 0 0 {name=l79 lab=G2}
 C {devices/lab_pin.sym} 980 690 0 1 {name=l80 lab=G2_B}
 C {devices/lab_pin.sym} 980 660 0 1 {name=l81 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 660 0 0 {name=MNG2B W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: logic pull-down, drives one gate} 1320 700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 630 0 1 {name=l82 lab=G2_B}
 C {devices/lab_pin.sym} 1260 660 0 0 {name=l83 lab=G2}
 C {devices/lab_pin.sym} 1300 690 0 1 {name=l84 lab=VSSA}
 C {devices/lab_pin.sym} 1300 660 0 1 {name=l85 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 660 0 0 {name=MPG2ON W=1 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.35: logic pull-up, L 0.35 against leakage at ff_hot} 1640 700 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l86 lab=VDDA}
 C {devices/lab_pin.sym} 1580 660 0 0 {name=l87 lab=G2_B}
 C {devices/lab_pin.sym} 1620 690 0 1 {name=l88 lab=G2_ON}
 C {devices/lab_pin.sym} 1620 660 0 1 {name=l89 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=MNG2ON W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: logic pull-down, drives one gate} 40 920 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l90 lab=G2_ON}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l91 lab=G2_B}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l92 lab=VSSA}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l93 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 320 880 0 0 {name=MPG1B W=1 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.35: logic pull-up, L 0.35 against leakage at ff_hot} 360 920 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 340 850 0 1 {name=l94 lab=VDDA}
 C {devices/lab_pin.sym} 300 880 0 0 {name=l95 lab=G1}
 C {devices/lab_pin.sym} 340 910 0 1 {name=l96 lab=G1_B}
 C {devices/lab_pin.sym} 340 880 0 1 {name=l97 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 640 880 0 0 {name=MNG1B W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: logic pull-down, drives one gate} 680 920 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 660 850 0 1 {name=l98 lab=G1_B}
 C {devices/lab_pin.sym} 620 880 0 0 {name=l99 lab=G1}
 C {devices/lab_pin.sym} 660 910 0 1 {name=l100 lab=VSSA}
 C {devices/lab_pin.sym} 660 880 0 1 {name=l101 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 960 880 0 0 {name=MPG1ON W=1 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.35: logic pull-up, L 0.35 against leakage at ff_hot} 1000 920 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 850 0 1 {name=l102 lab=VDDA}
 C {devices/lab_pin.sym} 940 880 0 0 {name=l103 lab=G1_B}
 C {devices/lab_pin.sym} 980 910 0 1 {name=l104 lab=G1_ON}
 C {devices/lab_pin.sym} 980 880 0 1 {name=l105 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 880 0 0 {name=MNG1ON W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: logic pull-down, drives one gate} 1320 920 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 850 0 1 {name=l106 lab=G1_ON}
 C {devices/lab_pin.sym} 1260 880 0 0 {name=l107 lab=G1_B}
 C {devices/lab_pin.sym} 1300 910 0 1 {name=l108 lab=VSSA}
 C {devices/lab_pin.sym} 1300 880 0 1 {name=l109 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 880 0 0 {name=MPG0B W=1 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.35: logic pull-up, L 0.35 against leakage at ff_hot} 1640 920 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 850 0 1 {name=l110 lab=VDDA}
 C {devices/lab_pin.sym} 1580 880 0 0 {name=l111 lab=G0}
 C {devices/lab_pin.sym} 1620 910 0 1 {name=l112 lab=G0_B}
 C {devices/lab_pin.sym} 1620 880 0 1 {name=l113 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=MNG0B W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: logic pull-down, drives one gate} 40 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l114 lab=G0_B}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l115 lab=G0}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l116 lab=VSSA}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l117 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 320 1100 0 0 {name=MPG0ON W=1 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.35: logic pull-up, L 0.35 against leakage at ff_hot} 360 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 340 1070 0 1 {name=l118 lab=VDDA}
 C {devices/lab_pin.sym} 300 1100 0 0 {name=l119 lab=G0_B}
 C {devices/lab_pin.sym} 340 1130 0 1 {name=l120 lab=G0_ON}
 C {devices/lab_pin.sym} 340 1100 0 1 {name=l121 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 640 1100 0 0 {name=MNG0ON W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: logic pull-down, drives one gate} 680 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 660 1070 0 1 {name=l122 lab=G0_ON}
 C {devices/lab_pin.sym} 620 1100 0 0 {name=l123 lab=G0_B}
 C {devices/lab_pin.sym} 660 1130 0 1 {name=l124 lab=VSSA}
 C {devices/lab_pin.sym} 660 1100 0 1 {name=l125 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 960 1100 0 0 {name=MPCLAMPB W=1 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.35: logic pull-up, L 0.35 against leakage at ff_hot} 1000 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 1070 0 1 {name=l126 lab=VDDA}
 C {devices/lab_pin.sym} 940 1100 0 0 {name=l127 lab=CLAMP}
 C {devices/lab_pin.sym} 980 1130 0 1 {name=l128 lab=CLAMP_B}
 C {devices/lab_pin.sym} 980 1100 0 1 {name=l129 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1100 0 0 {name=MNCLAMPB W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: logic pull-down, drives one gate} 1320 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 1070 0 1 {name=l130 lab=CLAMP_B}
 C {devices/lab_pin.sym} 1260 1100 0 0 {name=l131 lab=CLAMP}
 C {devices/lab_pin.sym} 1300 1130 0 1 {name=l132 lab=VSSA}
 C {devices/lab_pin.sym} 1300 1100 0 1 {name=l133 lab=VSSA}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 1100 0 0 {name=MPCLAMPON W=1 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1/0.35: logic pull-up, L 0.35 against leakage at ff_hot} 1640 1140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 1070 0 1 {name=l134 lab=VDDA}
 C {devices/lab_pin.sym} 1580 1100 0 0 {name=l135 lab=CLAMP_B}
 C {devices/lab_pin.sym} 1620 1130 0 1 {name=l136 lab=CLAMP_ON}
 C {devices/lab_pin.sym} 1620 1100 0 1 {name=l137 lab=VDDA}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1320 0 0 {name=MNCLAMPON W=0.5 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+T {0.5/0.15: logic pull-down, drives one gate} 40 1360 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1290 0 1 {name=l138 lab=CLAMP_ON}
 C {devices/lab_pin.sym} -20 1320 0 0 {name=l139 lab=CLAMP_B}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l140 lab=VSSA}
