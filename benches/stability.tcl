@@ -1,7 +1,7 @@
 # Stability bench: the loop gain of every feedback amplifier, and the impedance of VBASE_VGA seen by
 # the VGA's legs. The integrator loop is broken at int_amp's output, normal and
 # in reset; the VGA loop at vga_amp's output, at every gain code with its compensation code, with
-# OUT at rest and held at 0.9 V and 1.3 V.
+# OUT at rest and held at 0.9 V, 1.3 V and VDDA - 0.15 V.
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -88,10 +88,11 @@ dict set margins integrator [margin_of [file join $dir loop_integrator_r0.txt]]
 dict set margins integrator_reset [margin_of [file join $dir loop_integrator_r1.txt]]
 
 # VGA loop at vga_amp's output; the input sits above VBASE_INT by (hold - VBASE_INT)/gain, so
-# OUT rests at about 'hold' (at rest with hold = 0)
+# OUT rests at about 'hold' (at rest with hold = 0). A negative hold counts down from the supply:
+# -0.15 holds OUT at VDDA - 0.15 V, the top of the swing at the least supply.
 set vga $common
 append vga {
-Vinput VINT VBASE_INT DC {hold > 0 ? (hold - 0.139 * vdd) / (2 + 4 * code / 31) : 0}
+Vinput VINT VBASE_INT DC {hold != 0 ? ((hold > 0 ? hold : vdd + hold) - 0.139 * vdd) / (2 + 4 * code / 31) : 0}
 Xamp VDDA 0 EN_A IB_VGA VINT FB AMP_OUT C2 C1 C0 VBASE_VGA_FAR vga_amp
 Vinject OUT AMP_OUT DC 0 AC 1
 Iinject 0 OUT DC 0 AC 0
@@ -101,7 +102,7 @@ Cwire_out OUT 0 15f
 .control
 set wr_vecnames
 set wr_singlescale
-foreach hold 0 0.9 1.3
+foreach hold 0 0.9 1.3 -0.15
   alterparam hold = $hold
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     alterparam code = $code
@@ -113,7 +114,7 @@ foreach hold 0 0.9 1.3
 append vga [injections "loop_vga_c{\$code}_h{\$hold}.txt" out amp_out vinject iinject]
 append vga "  end\nend\n.endc\n"
 set log [deck::run stability_vga $vga]
-foreach hold {0 0.9 1.3} name {at_rest held_0v9 held_1v3} {
+foreach hold {0 0.9 1.3 -0.15} name {at_rest held_0v9 held_1v3 held_top} {
     foreach code [measure::range 0 31] {
         dict set vga_margins $name $code [margin_of [file join $dir loop_vga_c${code}_h$hold.txt]]
         dict set vga_out $name $code [deck::value $log out_c${code}_h$hold]
@@ -166,7 +167,7 @@ measure::print_figure pm_min_deg $value
 puts "least phase margin: $where"
 measure::print_figure pm_integrator_deg [dict get $margins integrator]
 measure::print_figure pm_integrator_reset_deg [dict get $margins integrator_reset]
-foreach name {at_rest held_0v9 held_1v3} figure {rest 0v9 1v3} {
+foreach name {at_rest held_0v9 held_1v3 held_top} figure {rest 0v9 1v3 top} {
     measure::print_figure pm_vga_${figure}_min_deg [lindex [measure::worst [dict get $vga_margins $name] min] 1]
     measure::print_figure out_${figure}_min_v [lindex [measure::worst [dict get $vga_out $name] min] 1]
     measure::print_figure out_${figure}_max_v [lindex [measure::worst [dict get $vga_out $name] max] 1]
