@@ -132,3 +132,70 @@ built yet say so; they are on the pending list of the sign-off.
      - high
      - Both input pairs are pfet_01v8_lvt.
      - linearity at ss_cold; nonlinearity_mismatch
+
+Review of the landed channel
+----------------------------
+
+Once the whole channel had landed as transistors, one more reviewer read its netlists, benches
+and results, with three short linearity runs of its own at the crossing that finding 1 had
+left outside the sign-off. Findings 16 to 18 came from that reading. A reading of the
+remaining plan (the repair, the layout, the model and the sequencer) then gave findings 19
+and 20. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - The VGA's input pair was pfet_01v8_lvt 80/0.5: with the kit's 10.89 mV um threshold
+       mismatch its offset is 7.3 mV 3-sigma against a 2 mV budget, 45 mV at OUT at code 31,
+       and the eight mismatch seeds reached only about 1.5 sigma on the side that costs
+       headroom. With +7.3 mV forced at ss_cold the nonlinearity went from 0.068 to 0.257%.
+     - high
+     - The pair is sized for the offset budget, after the feedback network (finding 19), and
+       the baseline is summed again from the offsets of all three amplifiers. linearity prints
+       the baseline and the peak.
+     - nonlinearity_mismatch with 30 samples at ss_cold and ff_hot_low; ``make mismatch``
+       (50 samples, mean, sigma and worst of INL, baseline and code-31 gain)
+   * - 17
+     - At ff, 1.71 V, 85 C with low passives the VGA's output stopped being linear about
+       0.26 V below VDDA: 0.252% of nonlinearity with no offset and 0.554% with the 3-sigma
+       offset of finding 16. No bench measured the open-loop gain near the top of the swing,
+       and stability held OUT only up to 1.3 V.
+     - high
+     - The output gets its headroom back (series enable pfet, output pfet, node A's swing).
+       ff_hot_low (ff, 1.71 V, 85 C, low passives) is a fourth locked corner; the vga_amp
+       bench prints the least open-loop gain with OUT held at 0.15 V and VDDA - 0.1 V while
+       sourcing the feedback network's peak current; stability holds OUT at VDDA - 0.15 V.
+     - every row at ff_hot_low; the vga_amp row (at least 60 dB, extracted layout, every
+       corner); stability's held_top loops
+   * - 18
+     - The VBASE_VGA decoupling capacitor is 130 MIM units of 30 by 30 um, about 234 pF and
+       0.12 mm2, likely more than the rest of the channel.
+     - low
+     - Left until the whole specification is built: a VBASE_VGA buffer with more loop gain
+       at 20 MHz would keep Z within 40 ohm with less capacitance. The area is stated in the
+       datasheet.
+     - the impedance print of stability (z_vbase_vga_max_ohm)
+   * - 19
+     - A pair sized for finding 16 puts about 1.2 pF on FB; behind Rf and the fixed leg at
+       code 0 that is a pole near 13 MHz, below the VGA loop's 20 MHz crossover, and the
+       margin would fall from 74 deg to 35 to 45 deg.
+     - high
+     - The feedback network is chosen before the pair is sized (see the VGA's section of
+       the failures record for the network that was chosen).
+     - stability at every code and corner; pulse (risetime and overshoot at every code);
+       nonlinearity_mismatch
+   * - 20
+     - The planted fault comp_code_complement patched the VGA op-amp's schematic, which the
+       rows no longer simulate once the op-amp's layout key is set: the stability row would
+       pass and the fault go uncaught.
+     - high
+     - The slip is planted in the compensation-map generator, which stores each code
+       complemented as for active-low switches, so it reaches the simulated netlist.
+     - the fault entry comp_code_complement on the stability row
