@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAF_CELLS:%=build/sch/%.spice)
 
-.PHONY: all netlists clean test channel
+.PHONY: all netlists clean test channel layout
 
 all: netlists design/comp_map.spice
 
@@ -28,6 +28,14 @@ design/comp_map.spice: design/comp_map.tsv design/comp_map.tcl
 
 test:
 	tclsh tests/run.tcl
+
+# The VGA op-amp drawn by its Tcl script from the netlist's sizes: build/mag/vga_amp.mag (with the
+# kit's generated cells beside it) and build/gds/vga_amp.gds.
+layout: all
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc layout/vga_amp.tcl >build/vga_amp_layout.log 2>&1 \
+	  || { tail -20 build/vga_amp_layout.log; exit 1; }
+	@test -s build/mag/vga_amp.mag || { echo "layout of vga_amp not written"; exit 1; }
+	@grep '^row\|^channel\|^spine\|^area' build/vga_amp_layout.log
 
 # The channel at typical: pulses at five gain codes, their amplitudes and a plot.
 channel: all

@@ -1,0 +1,672 @@
+# Drawing procs for analog cells in Magic: the schematic's netlist read by instance name, kit devices
+# from magic::gencell, their terminals read from the generated cells, and a router that joins them
+# through channels between rows of devices: metal1 straps in the devices, metal2 vertical, metal3
+# horizontal. Coordinates are Magic's internal units (5 nm) after `snap internal`.
+
+namespace eval draw {
+  variable unit 200        ;# internal units per um
+  variable gap 300         ;# space between devices in a row, above the 1.27 um between wells
+  variable pitch 160       ;# metal3 tracks: 0.5 um wide, 0.3 um apart
+  variable spine_pitch 100 ;# metal2 columns that join one net's channels
+  variable margin 120      ;# from a row's edge to the first track of a channel
+  variable minchan 320     ;# least height of a channel, so that wells of two rows stay apart
+}
+
+proc um {x} { expr {round($x * $draw::unit)} }
+
+# ---------------------------------------------------------------- netlist
+
+# The subcircuit's ports and every instance's nodes, model and evaluated sizes. Expressions such as
+# L='(1800-head_ohms)/ohms_per_um' are evaluated with the subcircuit's .param values.
+proc draw::read_netlist {file cell} {
+  variable inst
+  variable order
+  variable ports
+  variable params
+  set text [read [set f [open $file]]]
+  close $f
+  regsub -all {\n\+} $text { } text
+  set inside 0
+  set order {}
+  array set params {}
+  set lines {}
+  foreach line [split $text \n] {
+    set line [string trim $line]
+    if {[regexp -nocase "^\\.subckt\\s+$cell\\s+(.*)$" $line -> rest]} {
+      set ports [lmap p $rest { expr {[string match *=* $p] ? [continue] : $p} }]
+      set inside 1
+      continue
+    }
+    if {!$inside} continue
+    if {[regexp -nocase {^\.ends} $line]} break
+    if {[regexp -nocase {^\.param\s+(.*)$} $line -> rest]} {
+      foreach {- n v} [regexp -all -inline {(\w+)\s*=\s*('[^']*'|\S+)} $rest] {
+        set params($n) [evaluate [string trim $v ']]
+      }
+      continue
+    }
+    if {[regexp {^[xX]\S+} $line]} { lappend lines $line }
+  }
+  foreach line $lines {
+    set name [lindex $line 0]
+    set body [regsub -all {\w+\s*=\s*('[^']*'|\S+)} [lrange $line 1 end] {}]
+    set model [lindex $body end]
+    set nodes [lrange $body 0 end-1]
+    set sizes {}
+    foreach {- n v} [regexp -all -inline {(\w+)\s*=\s*('[^']*'|\S+)} $line] {
+      if {[string tolower $n] in {w l nf mf m mult}} {
+        dict set sizes [string tolower $n] [evaluate [string trim $v ']]
+      }
+    }
+    set inst($name) [list $model $nodes $sizes]
+    lappend order $name
+  }
+}
+
+proc draw::evaluate {e} {
+  variable params
+  foreach n [lsort -decreasing [array names params]] {
+    regsub -all "\\m$n\\M" $e $params($n) e
+  }
+  if {[catch {expr "double($e)"} v]} { error "cannot evaluate the size '$e' of the netlist" }
+  return $v
+}
+
+proc draw::model {name} { lindex $draw::inst($name) 0 }
+proc draw::nodes {name} { lindex $draw::inst($name) 1 }
+proc draw::size {name key} {
+  set sizes [lindex $draw::inst($name) 2]
+  if {![dict exists $sizes $key]} { error "$name has no $key in the netlist" }
+  dict get $sizes $key
+}
+
+# ---------------------------------------------------------------- generated cells
+
+# Shapes of the given layers in a generated cell, in the cell's own coordinates.
+proc draw::cellrects {cell layers} {
+  variable rects
+  if {![info exists rects($cell)]} {
+    writeall force $cell
+    set f [open $cell.mag]
+    set layer ""
+    set found {}
+    foreach line [split [read $f] \n] {
+      if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+      if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+        lappend found $layer [list $x1 $y1 $x2 $y2]
+      }
+    }
+    close $f
+    set rects($cell) $found
+  }
+  set out {}
+  foreach {layer r} $rects($cell) {
+    if {$layer in $layers} { lappend out $r }
+  }
+  return $out
+}
+
+proc draw::overlaps {a b} {
+  lassign $a a1 b1 a2 b2
+  lassign $b x1 y1 x2 y2
+  expr {$a1 <= $x2 && $x1 <= $a2 && $b1 <= $y2 && $y1 <= $b2}
+}
+
+# pieces that touch are one shape
+proc draw::merge {shapes} {
+  set count -1
+  while {[llength $shapes] != $count} {
+    set count [llength $shapes]
+    set merged {}
+    foreach piece $shapes {
+      set rest {}
+      foreach shape $merged {
+        if {[overlaps $shape $piece]} {
+          lassign $shape a1 b1 a2 b2
+          lassign $piece x1 y1 x2 y2
+          set piece [list [expr {min($a1, $x1)}] [expr {min($b1, $y1)}] [expr {max($a2, $x2)}] [expr {max($b2, $y2)}]]
+        } else {
+          lappend rest $shape
+        }
+      }
+      set merged [linsert $rest end $piece]
+    }
+    set shapes $merged
+  }
+  lsort -integer -index 0 $shapes
+}
+
+# shapes of layers that touch a shape of the marker layers
+proc draw::touching {cell layers markers} {
+  set marks [cellrects $cell $markers]
+  lmap s [merge [cellrects $cell $layers]] {
+    set hit 0
+    foreach m $marks { if {[overlaps $s $m]} { set hit 1; break } }
+    expr {$hit ? $s : [continue]}
+  }
+}
+
+proc draw::bbox {cell} {
+  variable rects
+  cellrects $cell {}
+  set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+  foreach {layer r} $rects($cell) {
+    if {$layer eq "checkpaint"} continue
+    lassign $r a b c d
+    set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+    set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+  }
+  list $x1 $y1 $x2 $y2
+}
+
+# One generated cell for each set of parameters.
+proc draw::gencell {type args} {
+  variable cells
+  set key [list $type {*}$args]
+  if {![info exists cells($key)]} {
+    box 0 0 0 0
+    magic::gencell sky130::$type draw_scratch {*}$args
+    set cells($key) [instance list celldef draw_scratch]
+    select cell draw_scratch
+    delete
+    select clear
+  }
+  return $cells($key)
+}
+
+# ---------------------------------------------------------------- units
+# A unit is one generated device to be placed: a whole instance of the netlist or a part of one.
+# Its pins are {net dir kind x y} in the cell's own coordinates: dir is down or up (the channel
+# below or above its row), kind m1 (a via1 on a vertical metal1 strip), m1h (on a horizontal
+# metal1 bar) or m4 (a stack from metal4 down to metal2 at the point). Its straps are metal rects
+# drawn beside the cell.
+
+# a MOS device, or a part of one with nf fingers; nets are drain gate source body
+proc draw::mos {unit name nf nets args} {
+  variable units
+  variable placed
+  set model [model $name]
+  set type [string map {sky130_fd_pr__ ""} $model]
+  if {![string match {[np]fet_01v8*} $type]} { error "$name: $model is not a MOS device" }
+  set W [size $name w]
+  set L [size $name l]
+  set nftot [size $name nf]
+  set w [format %.3f [expr {$W / $nftot}]]
+  set cell [gencell $model w $w l $L nf $nf guard 1 topc 1 botc 0 viagl 100 {*}$args]
+  lassign $nets d g s b
+  set pins {}
+  set straps {}
+  # source and drain strips alternate from the left, a source first
+  set strips [touching $cell {metal1 viali} {ndiffc pdiffc}]
+  if {[llength $strips] != $nf + 1} { error "$name: [llength $strips] strips for $nf fingers" }
+  set i 0
+  foreach r $strips {
+    lassign $r x1 y1 x2 y2
+    lappend pins [list [expr {$i % 2 ? $d : $s}] down m1 [expr {($x1 + $x2) / 2}] [expr {$y1 + 32}]]
+    incr i
+  }
+  set sy1 [tcl::mathfunc::min {*}[lmap r $strips {lindex $r 1}]]
+  set sy2 [tcl::mathfunc::max {*}[lmap r $strips {lindex $r 3}]]
+  set smid [expr {($sy1 + $sy2) / 2}]
+  # gate pads: above the strips, and below them where short fingers alternate
+  set top {}
+  set bottom {}
+  foreach r [touching $cell {metal1 viali} {polycont}] {
+    if {[lindex $r 1] > $smid} { lappend top $r } else { lappend bottom $r }
+  }
+  if {![llength $top]} { error "$name: no gate pad above the fingers" }
+  set bar [hull $top]
+  lassign $bar gx1 gy1 gx2 gy2
+  if {[llength $bottom]} {
+    # join the pads below to the bar above by a metal1 rail right of the strips
+    set low [hull $bottom]
+    set rx1 [expr {[lindex $strips end 2] + 30}]
+    set rx2 [expr {$rx1 + 52}]
+    lappend straps metal1 [list [lindex $low 0] [lindex $low 1] $rx2 [lindex $low 3]]
+    lappend straps metal1 [list $rx1 [lindex $low 1] $rx2 $gy2]
+    set gx2 [expr {max($gx2, $rx2)}]
+  }
+  lappend straps metal1 [list $gx1 $gy1 $gx2 $gy2]
+  set gx [expr {($gx1 + $gx2) / 2}]
+  lappend pins [list $g up m1h $gx [expr {($gy1 + $gy2) / 2}] $gx1 $gx2]
+  # body: the metal1 bar on the guard ring's left side, left of everything else
+  set ring [lindex [touching $cell {metal1 viali} {psubdiffcont nsubdiffcont}] 0]
+  lassign $ring x1 y1 x2 y2
+  lappend pins [list $b down m1 [expr {($x1 + $x2) / 2}] [expr {$y1 + 32}]]
+  set units($unit) [dict create name $name cell $cell bbox [bbox $cell] pins $pins straps $straps]
+  lappend placed($name) $unit
+}
+
+proc draw::hull {rs} {
+  set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
+  foreach r $rs {
+    lassign $r a b c d
+    set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
+    set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
+  }
+  list $x1 $y1 $x2 $y2
+}
+
+# an instance of the netlist as one MOS unit of its own name, with its nodes as nets
+proc draw::mosfet {name args} {
+  if {[size $name m] != 1} { error "$name: m=[size $name m], draw its copies as units" }
+  mos $name $name [expr {int([size $name nf])}] [nodes $name] {*}$args
+}
+
+# a res_high_po from its width and its evaluated length, straight: upright (orient 0) with both ends
+# going down, or lying (orient 270, turned by Magic's getcell) with its ends left and right
+proc draw::resistor {name {orient 0}} {
+  variable units
+  variable placed
+  set model [model $name]
+  if {![string match sky130_fd_pr__res_high_po* $model]} { error "$name: $model is not a res_high_po" }
+  if {[size $name m] != 1} { error "$name: m=[size $name m], draw its copies as units" }
+  set W [size $name w]
+  set L [size $name l]
+  set type [format "%s_%s" $model [string map {. p} [format %.2f $W]]]
+  set cell [gencell $type l [format %.3f $L] viagl 100]
+  lassign [nodes $name] p m b
+  set ends [lsort -integer -index 1 [touching $cell {metal1 viali} {xpolycontact}]]
+  if {[llength $ends] != 2} { error "$name: [llength $ends] resistor ends" }
+  set ring [lindex [touching $cell {metal1 viali} {psubdiffcont}] 0]
+  set box [bbox $cell]
+  if {$orient == 0} {
+    lassign $ends low high
+    lassign $low x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2}]
+    set pins [list [list $m down m1 [expr {$cx + 60}] [expr {($y1 + $y2) / 2}]]]
+    lassign $high x1 y1 x2 y2
+    lappend pins [list $p down m1 [expr {$cx - 60}] [expr {($y1 + $y2) / 2}]]
+    lassign $ring x1 y1 x2 y2
+    lappend pins [list $b down m1 [expr {($x1 + $x2) / 2}] [expr {$y1 + 32}]]
+  } elseif {$orient == 270} {
+    set pins {}
+    foreach end $ends net [list $m $p] {
+      lassign [turn $end] x1 y1 x2 y2
+      lappend pins [list $net down m1 [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    }
+    lassign [turn $ring] x1 y1 x2 y2
+    lappend pins [list $b down m1h [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+    set box [turn $box]
+  } else {
+    error "$name: orientation $orient"
+  }
+  set units($name) [dict create name $name cell $cell bbox $box pins $pins straps {} orient $orient]
+  lappend placed($name) $name
+}
+
+# a rect of a cell turned as getcell's 270 turns it: x y to -y x
+proc draw::turn {r} {
+  lassign $r x1 y1 x2 y2
+  list [expr {-$y2}] $x1 [expr {-$y1}] $x2
+}
+
+# the units of a MIM capacitor: MF equal cells of W by L; the top plate (first node, metal4) and the
+# bottom plate (metal3, brought to metal4 at its right edge) each go down on metal4 to a stack
+# 1.6 um below the capacitor's metal3
+proc draw::mim {name} {
+  variable units
+  variable placed
+  set model [model $name]
+  if {$model ne "sky130_fd_pr__cap_mim_m3_1"} { error "$name: $model is not a cap_mim_m3_1" }
+  set n [expr {int([size $name mf])}]
+  if {[size $name m] != $n} { error "$name: m=[size $name m] and MF=$n differ" }
+  set cell [gencell $model w [format %.3f [size $name w]] l [format %.3f [size $name l]]]
+  lassign [nodes $name] top bottom
+  set plate [lindex [touching $cell {metal4 mimcapcontact} {mimcapcontact}] 0]
+  set strip [lindex [touching $cell {metal4 via3} {via3}] 0]
+  set m3 [hull [cellrects $cell metal3]]
+  set sy [expr {[lindex $m3 1] - 320}]
+  lassign $plate x1 y1 x2 y2
+  set tx [expr {($x1 + $x2) / 2}]
+  set straps [list metal4 [list [expr {$tx - 40}] [expr {$sy - 40}] [expr {$tx + 40}] [expr {$y1 + 20}]]]
+  lassign $strip x1 y1 x2 y2
+  set bx [expr {($x1 + $x2) / 2}]
+  lappend straps metal4 [list $x1 [expr {$sy - 40}] $x2 $y1]
+  set pins [list [list $top down m4 $tx $sy] [list $bottom down m4 $bx $sy]]
+  lassign [bbox $cell] x1 y1 x2 y2
+  set box [list $x1 [expr {$sy - 60}] $x2 $y2]
+  set us {}
+  for {set i 0} {$i < $n} {incr i} {
+    set u [expr {$n > 1 ? "${name}_$i" : $name}]
+    set units($u) [dict create name $name cell $cell bbox $box pins $pins straps $straps]
+    lappend us $u
+    lappend placed($name) $u
+  }
+  return $us
+}
+
+# ---------------------------------------------------------------- rows
+
+# A row is a list of units left to right, with the middle list centred on x = 0. Rows are stacked
+# from the bottom with a channel below each and one above the last.
+proc draw::rows {list} {
+  variable rowlist $list
+}
+
+proc draw::width {u} {
+  lassign [dict get $draw::units($u) bbox] x1 y1 x2 y2
+  expr {$x2 - $x1}
+}
+
+proc draw::layout {} {
+  variable units
+  variable rowlist
+  variable gap
+  variable pitch
+  variable margin
+  variable minchan
+  variable spine_pitch
+  variable at
+  variable rowy
+  # x of every unit: its origin left of its box
+  set r 0
+  foreach row $rowlist {
+    lassign $row left middle right
+    set w [expr {-$gap}]
+    foreach u $middle { incr w [expr {[width $u] + $gap}] }
+    set x [expr {-$w / 2}]
+    set xs {}
+    foreach u $middle {
+      lassign [dict get $units($u) bbox] x1
+      set at($u) [list [expr {$x - $x1}] 0 $r]
+      incr x [expr {[width $u] + $gap}]
+    }
+    set x [expr {-$w / 2}]
+    foreach u [lreverse $left] {
+      incr x [expr {-$gap - [width $u]}]
+      lassign [dict get $units($u) bbox] x1
+      set at($u) [list [expr {$x - $x1}] 0 $r]
+    }
+    set x [expr {$w / 2 + $gap}]
+    foreach u $right {
+      lassign [dict get $units($u) bbox] x1
+      set at($u) [list [expr {$x - $x1}] 0 $r]
+      incr x [expr {[width $u] + $gap}]
+    }
+    incr r
+  }
+  set nrows $r
+  # pins of each channel: channel r lies below row r, channel nrows above the last row
+  set xmin 1e9
+  set xmax -1e9
+  array unset chan
+  foreach u [array names at] {
+    lassign $at($u) ux - r
+    lassign [dict get $units($u) bbox] x1 - x2
+    set xmin [expr {min($xmin, $ux + $x1)}]
+    set xmax [expr {max($xmax, $ux + $x2)}]
+    foreach p [dict get $units($u) pins] {
+      lassign $p net dir kind px py
+      set c [expr {$dir eq "down" ? $r : $r + 1}]
+      lappend chan($c) [list $net $dir [expr {$ux + $px}] $u $p]
+    }
+  }
+  # a net in more than one channel gets a metal2 column beside the rows it passes, on the side of
+  # most of its pins: short columns close to the rows, longer ones further out
+  foreach u [array names at] {
+    lassign $at($u) ux - r
+    lassign [dict get $units($u) bbox] x1 - x2
+    set rowlo($r) [expr {min([info exists rowlo($r)] ? $rowlo($r) : 1e9, $ux + $x1)}]
+    set rowhi($r) [expr {max([info exists rowhi($r)] ? $rowhi($r) : -1e9, $ux + $x2)}]
+  }
+  array unset where
+  foreach c [array names chan] {
+    foreach p $chan($c) {
+      lassign $p n - x
+      lappend where($n) $c
+      lappend pinx($n) $x
+    }
+  }
+  set multi {}
+  foreach n [array names where] {
+    set where($n) [lsort -integer -unique $where($n)]
+    if {[llength $where($n)] > 1} {
+      lappend multi [list $n [expr {[lindex $where($n) end] - [lindex $where($n) 0]}]]
+    }
+  }
+  variable spinex
+  array unset spinex
+  set done {}
+  foreach e [lsort -integer -index 1 [lsort -index 0 $multi]] {
+    set n [lindex $e 0]
+    set c1 [lindex $where($n) 0]
+    set c2 [lindex $where($n) end]
+    set mean [expr {[tcl::mathop::+ {*}$pinx($n)] / double([llength $pinx($n)])}]
+    set side [expr {$mean < 0 ? -1 : 1}]
+    set edge [expr {-$side * 1e9}]
+    for {set r [expr {max(0, $c1 - 1)}]} {$r <= min($nrows - 1, $c2)} {incr r} {
+      set edge [expr {$side < 0 ? min($edge, $rowlo($r) - 300) : max($edge, $rowhi($r) + 300)}]
+    }
+    set x [expr {int($edge)}]
+    set moved 1
+    while {$moved} {
+      set moved 0
+      foreach o $done {
+        lassign $o ox oc1 oc2
+        if {$oc1 <= $c2 && $c1 <= $oc2 && abs($ox - $x) < $spine_pitch} {
+          incr x [expr {$side * $spine_pitch}]
+          set moved 1
+        }
+      }
+    }
+    set spinex($n) $x
+    lappend done [list $x $c1 $c2]
+  }
+  variable tracks
+  array unset tracks
+  for {set c 0} {$c <= $nrows} {incr c} {
+    set tracks($c) [assign $c [expr {[info exists chan($c)] ? $chan($c) : {}}]]
+  }
+  # rows and channels from the bottom
+  set y 0
+  for {set r 0} {$r <= $nrows} {incr r} {
+    set n [llength [lsort -unique [lmap t $tracks($r) {lindex $t 1}]]]
+    set base($r) [expr {$y + $margin}]
+    set h [expr {max($minchan, 2 * $margin + $n * $pitch)}]
+    incr y $h
+    if {$r == $nrows} break
+    set top -1e9
+    set bot 1e9
+    foreach u [array names at] {
+      lassign $at($u) ux - ur
+      if {$ur != $r} continue
+      lassign [dict get $units($u) bbox] - y1 - y2
+      set bot [expr {min($bot, $y1)}]
+      set top [expr {max($top, $y2)}]
+    }
+    if {$bot > $top} { error "row $r is empty" }
+    set rowy($r) [expr {$y - $bot}]
+    foreach u [array names at] {
+      lassign $at($u) ux - ur
+      if {$ur == $r} { set at($u) [list $ux $rowy($r) $r] }
+    }
+    incr y [expr {$top - $bot}]
+  }
+  set ::draw::height $y
+  # draw the units, their straps and their pins
+  foreach u [lsort [array names at]] {
+    lassign $at($u) ux uy
+    box $ux $uy $ux $uy
+    set orient [expr {[dict exists $units($u) orient] ? [dict get $units($u) orient] : 0}]
+    if {$orient == 0} {
+      getcell [dict get $units($u) cell] child 0 0 parent $ux $uy
+    } else {
+      getcell [dict get $units($u) cell] $orient child 0 0 parent $ux $uy
+    }
+    identify $u
+    select clear
+    foreach {layer r} [dict get $units($u) straps] {
+      lassign $r x1 y1 x2 y2
+      rect $layer [expr {$ux + $x1}] [expr {$uy + $y1}] [expr {$ux + $x2}] [expr {$uy + $y2}]
+    }
+  }
+  variable trackx
+  array unset trackx
+  for {set c 0} {$c <= $nrows} {incr c} {
+    foreach t $tracks($c) {
+      lassign $t net k x1 x2
+      set ty [expr {$base($c) + $k * $pitch + 50}]
+      rect metal3 $x1 [expr {$ty - 50}] $x2 [expr {$ty + 50}]
+      lappend trackx($net) [list $x1 $ty $x2]
+      if {[info exists spinex($net)]} {
+        via2v $spinex($net) $ty
+        lappend spiney($net) $ty
+      }
+    }
+    if {![info exists chan($c)]} continue
+    foreach p $chan($c) {
+      lassign $p net dir x u pin
+      lassign $pin - - kind px py
+      lassign $at($u) ux uy
+      set py [expr {$uy + $py}]
+      set ty [trackof $c $net $base($c)]
+      switch $kind {
+        m1 { via1v $x $py }
+        m1h { via1h $x $py }
+        m4 { via3 $x $py; via2 $x $py }
+      }
+      set lo [expr {min($ty, $py) - 37}]
+      set hi [expr {max($ty, $py) + 37}]
+      rect metal2 [expr {$x - 26}] [expr {$lo + 37}] [expr {$x + 26}] [expr {$hi - 37}]
+      lappend stubs($net) [list $x $lo $hi $ty]
+    }
+    # a via2 for each stub, but stubs of one net closer than the metal2 spacing are filled into
+    # one piece with one via2
+    foreach net [array names stubs] {
+      set prev {}
+      foreach s [lsort -integer -index 0 $stubs($net)] {
+        lassign $s x1 lo1 hi1 ty
+        if {[llength $prev] && $x1 - [lindex $prev 0] < 140} {
+          lassign $prev x0 lo0 hi0
+          set lo [expr {max($lo0, $lo1)}]
+          set hi [expr {min($hi0, $hi1)}]
+          if {$hi > $lo} { rect metal2 [expr {$x0 - 26}] $lo [expr {$x1 + 26}] $hi }
+        } else {
+          via2v $x1 $ty
+        }
+        set prev $s
+      }
+    }
+    array unset stubs
+  }
+  foreach n [array names spinex] {
+    set ys [lsort -integer $spiney($n)]
+    rect metal2 [expr {$spinex($n) - 28}] [lindex $ys 0] [expr {$spinex($n) + 28}] [lindex $ys end]
+  }
+}
+
+proc draw::trackof {c net base} {
+  foreach t $draw::tracks($c) {
+    if {[lindex $t 0] eq $net} { return [expr {$base + [lindex $t 1] * $draw::pitch + 50}] }
+  }
+  error "no track of $net in channel $c"
+}
+
+# Tracks of a channel: one for each net, from its leftmost to its rightmost pin (or from its spine
+# column). A pin from below (an up pin) and a pin from above (a down pin) of other nets at nearly
+# the same x put the one from below on the lower track. Nets whose spans are apart share a track.
+proc draw::assign {c pins} {
+  variable spinex
+  set nets [lsort -unique [lmap p $pins {lindex $p 0}]]
+  foreach n $nets {
+    set xs [lmap p $pins {expr {[lindex $p 0] eq $n ? [lindex $p 2] : [continue]}}]
+    if {[info exists spinex($n)]} { lappend xs $spinex($n) }
+    set lo($n) [expr {[tcl::mathfunc::min {*}$xs] - 50}]
+    set hi($n) [expr {[tcl::mathfunc::max {*}$xs] + 50}]
+    set below($n) {}
+  }
+  foreach a $pins {
+    lassign $a na da xa
+    if {$da ne "up"} continue
+    foreach b $pins {
+      lassign $b nb db xb
+      if {$db ne "down" || $na eq $nb} continue
+      if {abs($xa - $xb) < 140} { lappend below($nb) $na }
+    }
+  }
+  set out {}
+  set k 0
+  set left $nets
+  while {[llength $left]} {
+    set ready [lmap n $left {
+      set ok 1
+      foreach m $below($n) { if {$m in $left} { set ok 0 } }
+      expr {$ok ? $n : [continue]}
+    }]
+    if {![llength $ready]} { error "channel $c: the nets [join $left] block each other" }
+    set ready [lsort -command [list draw::byleft [array get lo]] $ready]
+    set end -1e9
+    set taken {}
+    foreach n $ready {
+      if {$lo($n) > $end + 80} {
+        lappend out [list $n $k $lo($n) $hi($n)]
+        lappend taken $n
+        set end $hi($n)
+      }
+    }
+    set left [lmap n $left { expr {$n in $taken ? [continue] : $n} }]
+    incr k
+  }
+  return $out
+}
+
+proc draw::byleft {lo a b} {
+  set lo [dict create {*}$lo]
+  expr {[dict get $lo $a] - [dict get $lo $b]}
+}
+
+# ---------------------------------------------------------------- metal
+
+proc rect {layer x1 y1 x2 y2} { box $x1 $y1 $x2 $y2; paint $layer }
+
+# via1 on a vertical metal1 strip: both metals 0.03 um past the contact above and below
+proc via1v {cx cy} {
+  rect metal1 [expr {$cx - 26}] [expr {$cy - 32}] [expr {$cx + 26}] [expr {$cy + 32}]
+  rect metal2 [expr {$cx - 26}] [expr {$cy - 32}] [expr {$cx + 26}] [expr {$cy + 32}]
+  rect via1 [expr {$cx - 26}] [expr {$cy - 26}] [expr {$cx + 26}] [expr {$cy + 26}]
+}
+# via1 on a horizontal metal1 bar: both metals past it left and right
+proc via1h {cx cy} {
+  rect metal1 [expr {$cx - 32}] [expr {$cy - 26}] [expr {$cx + 32}] [expr {$cy + 26}]
+  rect metal2 [expr {$cx - 32}] [expr {$cy - 26}] [expr {$cx + 32}] [expr {$cy + 26}]
+  rect via1 [expr {$cx - 26}] [expr {$cy - 26}] [expr {$cx + 26}] [expr {$cy + 26}]
+}
+# via2 of 0.28 um: metal2 past it left and right (or above and below on a vertical wire), a metal3
+# pad of 0.5 um, since metal3 needs 0.24 um2
+proc via2 {cx cy} {
+  rect metal2 [expr {$cx - 37}] [expr {$cy - 28}] [expr {$cx + 37}] [expr {$cy + 28}]
+  rect metal3 [expr {$cx - 50}] [expr {$cy - 50}] [expr {$cx + 50}] [expr {$cy + 50}]
+  rect via2 [expr {$cx - 28}] [expr {$cy - 28}] [expr {$cx + 28}] [expr {$cy + 28}]
+}
+proc via2v {cx cy} {
+  rect metal2 [expr {$cx - 28}] [expr {$cy - 37}] [expr {$cx + 28}] [expr {$cy + 37}]
+  rect metal3 [expr {$cx - 50}] [expr {$cy - 50}] [expr {$cx + 50}] [expr {$cy + 50}]
+  rect via2 [expr {$cx - 28}] [expr {$cy - 28}] [expr {$cx + 28}] [expr {$cy + 28}]
+}
+# via3 of 0.32 um with its metal3 and metal4 pads
+proc via3 {cx cy} {
+  rect metal3 [expr {$cx - 50}] [expr {$cy - 50}] [expr {$cx + 50}] [expr {$cy + 50}]
+  rect metal4 [expr {$cx - 40}] [expr {$cy - 40}] [expr {$cx + 40}] [expr {$cy + 40}]
+  rect via3 [expr {$cx - 32}] [expr {$cy - 32}] [expr {$cx + 32}] [expr {$cy + 32}]
+}
+
+# rows and channels, for the log
+proc draw::report {} {
+  variable at
+  variable tracks
+  foreach u [array names at] {
+    lassign $at($u) ux uy r
+    lassign [dict get $draw::units($u) bbox] x1 y1 x2 y2
+    lappend row($r) [list $u [expr {($x2-$x1)/200.0}] [expr {($y2-$y1)/200.0}]]
+  }
+  foreach r [lsort -integer [array names row]] {
+    set w 0; set h 0
+    foreach e $row($r) { set w [expr {$w + [lindex $e 1] + 1.5}]; set h [expr {max($h, [lindex $e 2])}] }
+    puts "row $r: width $w height $h: [lsort -real -decreasing -index 1 $row($r)]"
+  }
+  foreach c [lsort -integer [array names tracks]] {
+    puts "channel $c: [llength [lsort -unique [lmap t $tracks($c) {lindex $t 1}]]] tracks, nets [lmap t $tracks($c) {lindex $t 0}]"
+  }
+  puts "spine: [array size draw::spinex] columns"
+}

@@ -1,0 +1,90 @@
+# VGA op-amp layout: every device of build/sch/vga_amp.spice from the kit's generators, sized from
+# the netlist by instance name, placed in rows and wired from its own terminals. Run from the
+# project's root by `make layout`; writes build/mag/vga_amp.mag and build/gds/vga_amp.gds.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+# a fresh cell each run: the generated cells and the top cell of an earlier run are removed
+file delete -force $root/build/mag
+file mkdir $root/build/mag $root/build/gds
+cd $root/build/mag
+source $here/draw.tcl
+
+proc main {} {
+  global root
+  load vga_amp
+  snap internal
+  draw::read_netlist $root/build/sch/vga_amp.spice vga_amp
+
+  # input pair: each device in two halves, ABBA, a dummy at each end tied to TAIL
+  set nf [expr {int([draw::size XMPINP nf])}]
+  if {$nf % 2 || $nf != int([draw::size XMPINN nf])} { error "the input pair needs one even nf, not $nf" }
+  set half [expr {$nf / 2}]
+  draw::mos XMPINP_A XMPINP $half [draw::nodes XMPINP]
+  draw::mos XMPINN_B XMPINN $half [draw::nodes XMPINN]
+  draw::mos XMPINN_C XMPINN $half [draw::nodes XMPINN]
+  draw::mos XMPINP_D XMPINP $half [draw::nodes XMPINP]
+  draw::mos DUMMY_L XMPINP 1 {TAIL TAIL TAIL TAIL}
+  draw::mos DUMMY_R XMPINP 1 {TAIL TAIL TAIL TAIL}
+
+  # the long bias resistors lie in rows; the others stand
+  foreach name {XRBN XRCP XRABP XRCN XRZ0} { draw::resistor $name 270 }
+  foreach name $draw::order {
+    switch -glob [draw::model $name] {
+      *fet_01v8* { if {$name ni {XMPINP XMPINN}} { draw::mosfet $name } }
+      *res_high_po* { if {![info exists draw::units($name)]} { draw::resistor $name } }
+      *cap_mim* { set mims($name) [draw::mim $name] }
+    }
+  }
+  lassign $mims(XCC2) a b c d
+  lassign $mims(XCC1) e f
+
+  draw::rows [list \
+    [list {XRSINK1} {XMNSINK1 XMNSINK2} {XRSINK2 XMNOUT XMNFLOAT XMNFLOATEN}] \
+    [list {XMNBN XMNCN XMNCP XMNABP XMNAB2 XMNAB1} {XMNCAS1 XMNCAS2} {XMNOFFBN XMNOFFCN XMNOFFAB XMNOFFNS XMNOFFB}] \
+    [list {} {DUMMY_L XMPINP_A XMPINN_B XMPINN_C XMPINP_D DUMMY_R} {XMPOUT}] \
+    [list {XMPTAIL} {XMPCAS1 XMPCAS2} {XMPOUTEN}] \
+    [list {XMPREF XMPBN XMPCN XMPCP XMPABN} {XMPTOP1 XMPTOP2} {XMPAB2 XMPABEN XMPAB1 XMPOFFIB XMPOFFCP XMPOFFMG XMPOFFA XMPOFFBP XMPOFFPS}] \
+    [list {XMPENB XMNENB XMPENON XMNENON} {XMPC2B XMNC2B XMPC2ON XMNC2ON XMPC1B XMNC1B XMPC1ON XMNC1ON XMPC0B XMNC0B XMPC0ON XMNC0ON} {XRBN}] \
+    [list {XRCP} {} {XRABP}] \
+    [list {XRCN} {XRZ0 XMSW0 XRZ1 XMSW1 XRZ2 XMSW2} {XRZFIXED}] \
+    [list {XMPFLOAT} [list $a $e $b XCC0 $c $f $d] {XCCFIXED}] \
+  ]
+  draw::layout
+  draw::report
+
+  # every device of the netlist must be drawn
+  foreach name $draw::order {
+    if {![info exists draw::placed($name)]} { error "$name of the schematic is not placed" }
+  }
+  # ports in the schematic's order: on a net's metal2 column, or on its one metal3 track
+  foreach port $draw::ports {
+    if {[info exists draw::spinex($port)]} {
+      set x $draw::spinex($port)
+      set y [lindex [lsort -integer -index 1 $draw::trackx($port)] 0 1]
+      box [expr {$x - 28}] [expr {$y - 37}] [expr {$x + 28}] [expr {$y + 37}]
+      label $port FreeSans 0.2um 0 0 0 c metal2
+    } elseif {[info exists draw::trackx($port)]} {
+      lassign [lindex $draw::trackx($port) 0] x1 y x2
+      box $x1 [expr {$y - 50}] [expr {$x1 + 100}] [expr {$y + 50}]
+      label $port FreeSans 0.2um 0 0 0 c metal3
+    } else {
+      # a port that no device uses: a metal3 piece of its own below the bottom channel
+      rect metal3 0 -300 100 -200
+      box 0 -300 100 -200
+      label $port FreeSans 0.2um 0 0 0 c metal3
+    }
+    port make
+  }
+  select top cell
+  save vga_amp
+  writeall force
+  gds write ../gds/vga_amp.gds
+}
+
+if {[catch main err]} {
+  puts stderr "vga_amp layout: $err"
+  puts stderr $::errorInfo
+  exit 1
+}
+quit -noprompt
