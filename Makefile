@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAF_CELLS:%=build/sch/%.spice)
 
-.PHONY: all netlists clean test channel
+.PHONY: all netlists clean test channel crossings mismatch
 
 all: netlists design/comp_map.spice
 
@@ -35,6 +35,38 @@ channel: all
 	signoff sim signoff/ansvelo.toml showcase --corner tt
 	cp build/signoff/ansvelo.sim.showcase/spec/showcase/tt/showcase.png build/channel.png
 	@echo "plot: build/channel.png"
+
+# Runs too long for CI. Each is one signoff sim with its own configuration under verify/, whose
+# rows judge the figures; a script then lays out the values that signoff leaves in values.csv.
+# The exit status is signoff's, so a missed row fails the target after the table is printed.
+# VERIFY_JOBS simulations run at once; the machine is shared, so keep it at 3 or fewer.
+VERIFY_JOBS ?= 2
+SAMPLES ?= 50
+
+# Each block's shortest bench and the pulse bench at the five crossings outside CI
+crossings: all
+	@mkdir -p build/verify
+	@start=$$(date +%s); \
+	{ signoff sim -j $(VERIFY_JOBS) --out build/verify/crossings verify/crossings.toml \
+	    pulse int_block vga_block bias_block; echo $$? >build/verify/crossings.status; } 2>&1 \
+	  | tee build/verify/crossings.log; \
+	echo "crossings: $$(( $$(date +%s) - start )) s"; \
+	tclsh verify/crossings.tcl build/verify/crossings/spec/values.csv >build/verify/crossings.md 2>&1; \
+	table=$$?; cat build/verify/crossings.md; \
+	exit $$(( $$(cat build/verify/crossings.status) || table ))
+
+# Fixed-seed mismatch samples of linearity at ss_cold and ff_hot_low and of gain at tt.
+# SAMPLES=3 tries it out on the first three seeds of the fifty.
+mismatch: all
+	@mkdir -p build/verify
+	@start=$$(date +%s); \
+	{ signoff sim -j $(VERIFY_JOBS) --samples $(SAMPLES) --out build/verify/mismatch verify/mismatch.toml \
+	    linearity gain; echo $$? >build/verify/mismatch.status; } 2>&1 \
+	  | tee build/verify/mismatch.log; \
+	echo "mismatch: $$(( $$(date +%s) - start )) s"; \
+	tclsh verify/mismatch.tcl build/verify/mismatch/spec/values.csv $(SAMPLES) >build/verify/mismatch.txt 2>&1; \
+	report=$$?; cat build/verify/mismatch.txt; \
+	exit $$(( $$(cat build/verify/mismatch.status) || report ))
 
 clean:
 	rm -rf build
