@@ -84,6 +84,7 @@ check "mismatch report passes" {set status} 0
 check "mismatch report, worst INL" {regexp {inl_max_pct at ss_cold: 3 samples, mean 0.2 %, sigma 0.1 %, worst sample 2 = 0.3 %} $output} 1
 check "mismatch report, limit met" {regexp {at most 0.5 %: every sample met} $output} 1
 check "mismatch report, worst baseline" {regexp {baseline_v at ss_cold: 3 samples, mean 0.254 V, sigma 0.008544 V, worst sample 3 = 0.262 V} $output} 1
+check "mismatch report, baseline rest level" {regexp {rest level 0.2375 V: mean \+0.0165 V from it, worst sample \+0.0245 V} $output} 1
 check "mismatch report, baseline spread" {regexp {3 sigma 0.02563 V against a 0.02 V budget: OVER} $output} 1
 check "mismatch report, gain" {regexp {code31_mv_per_fc at tt: 3 samples, mean 3 mV/fC, sigma 0.1 mV/fC} $output} 1
 lassign [run_report mismatch.tcl [case_path values_missed.csv] 3] status output

@@ -4,14 +4,16 @@
 
 source [file join [file dirname [info script]] report.tcl]
 
-# Rows of verify/mismatch.toml: name, figure, unit, corners, bounds. A limit is min or max; a
-# baseline has none, and its worst sample is the one farthest from the 0.25 V rest level. Its
-# 3-sigma spread is set against the 20 mV budget of the output baseline at code 31.
+# Rows of verify/mismatch.toml: name, figure, unit, and bounds at each corner. A limit is min or
+# max. A baseline has none: its worst sample is the one farthest from the rest level, 0.139 VDDA
+# (0.25 V at 1.8 V, 0.2375 V at 1.71 V), and its 3-sigma spread is set against the 20 mV budget
+# of the output baseline at code 31.
 set figures {
-    {inl linearity.inl_max_pct % {ss_cold ff_hot_low} {max 0.5}}
-    {linearity_baseline linearity.baseline_v V {ss_cold ff_hot_low} {nominal 0.25 spread 0.020}}
-    {gain_code31 gain.code31_mv_per_fc mV/fC {tt} {min 2.4 max 3.6}}
-    {gain_baseline gain.baseline_v V {tt} {nominal 0.25 spread 0.020}}
+    {inl linearity.inl_max_pct % {ss_cold {max 0.5} ff_hot_low {max 0.5}}}
+    {linearity_baseline linearity.baseline_v V {ss_cold {nominal 0.2375 spread 0.020}
+                                                ff_hot_low {nominal 0.2375 spread 0.020}}}
+    {gain_code31 gain.code31_mv_per_fc mV/fC {tt {min 2.4 max 3.6}}}
+    {gain_baseline gain.baseline_v V {tt {nominal 0.25 spread 0.020}}}
 }
 
 proc limit_words {bounds unit} {
@@ -22,10 +24,10 @@ proc limit_words {bounds unit} {
 }
 
 proc report_row {records figure expected} {
-    lassign $figure row name unit corners bounds
+    lassign $figure row name unit corner_bounds
     set values [report::by_corner $records $row]
     set missed 0
-    foreach corner $corners {
+    dict for {corner bounds} $corner_bounds {
         if {![dict exists $values $corner]} { error "row $row has no values at $corner" }
         set summary [report::summary [dict get $values $corner] $bounds]
         dict with summary {
@@ -43,6 +45,11 @@ proc report_row {records figure expected} {
                     set missed 1
                 }
             }
+            if {[dict exists $bounds nominal]} {
+                set rest [dict get $bounds nominal]
+                puts [format "    rest level %.5g %s: mean %+.4g %s from it, worst sample %+.4g %s" $rest $unit \
+                    [expr {$mean - $rest}] $unit [expr {$worst_value - $rest}] $unit]
+            }
             if {[dict exists $bounds spread]} {
                 set spread [expr {3 * $sigma}]
                 set budget [dict get $bounds spread]
@@ -52,7 +59,7 @@ proc report_row {records figure expected} {
         }
     }
     foreach corner [dict keys $values] {
-        if {$corner ni $corners} { error "row $row has values at $corner, which it does not run at" }
+        if {![dict exists $corner_bounds $corner]} { error "row $row has values at $corner, which it does not run at" }
     }
     return $missed
 }

@@ -1,0 +1,82 @@
+# Verification outside CI
+
+CI runs every row of the locked limits at four corners (tt, ss_cold, ff_hot and ff_hot_low) with a 30-sample mismatch run. Two runs are too long for it and are make targets. `make crossings` runs each block's shortest bench and the channel's pulse bench once at the five crossings of process, supply, temperature and passives that the CI corners leave out. `make mismatch` runs 50 fixed-seed mismatch samples of linearity at ss_cold and ff_hot_low and of the code-31 gain at tt.
+
+Every figure on this page is from the schematic: the xschem leaf cells with the hand-written levels above them and their estimated wire loads, simulated in ngspice. No layout is extracted yet.
+
+## How the runs are built
+
+Each target is one `signoff sim` on its own configuration in `verify/`, outside `signoff/` because CI runs every configuration there. Neither includes the locked limits: an included file cannot be narrowed, so it would bring its four corners and every locked row along. The crossings configuration lists its five corners and its rows, and the mismatch configuration copies the tt, ss_cold and ff_hot_low corners from the locked file (`make test` checks that the copies and the bench entries still match). We use `signoff sim` rather than `signoff run` because `run` would fail its lock check on a configuration that does not include the locked limits, and because `sim --samples N` can shorten the mismatch run. `sim` judges every row with a limit and prints every figure that the benches print. Its exit status is non-zero when a row is missed, and the make target passes that status on.
+
+Rows with a limit are judged. Rows marked stretch with no limit are only recorded, and signoff prints them as "measured". signoff writes every row's value at every corner or sample to `spec/values.csv`. The script `verify/crossings.tcl` lays those values out as a table by corner, and `verify/mismatch.tcl` gives the count, mean, sigma and worst sample of each figure, and whether every sample meets its limit. Sigma is the sample standard deviation (with n - 1). The worst sample is the one with the least margin to its limit, or for a baseline the one farthest from the rest level of 0.139 VDDA (0.25 V at 1.8 V, 0.2375 V at 1.71 V).
+
+| Command | Output |
+|---|---|
+| `make crossings` | build/verify/crossings.log (signoff's figures and row verdicts), build/verify/crossings.md (values by corner) |
+| `make mismatch` | build/verify/mismatch.log, build/verify/mismatch.txt (statistics) |
+| `make mismatch SAMPLES=3` | the same on the first three of the fifty seeds |
+
+`VERIFY_JOBS` (default 2) sets how many simulations run at once.
+
+## Crossings
+
+| Corner | Process | VDDA | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_high | ss | 1.71 V | -20 C | high (the slowest load) |
+| ss_hot_high | ss | 1.71 V | 85 C | high |
+| ff_cold_low | ff | 1.89 V | -20 C | low |
+| tt_low | tt | 1.8 V | 27 C | low |
+| tt_high | tt | 1.8 V | 27 C | high |
+
+The judged figures are the specification's risetime and overshoot limits on the pulse bench, the 50 deg phase-margin limit on every loop that the block benches break, the 60 dB open-loop gain that vga_amp must keep at both ends of the swing, the 40 ohm bound on the impedance of VBASE_VGA up to 20 MHz, and the bias settling time. 88 clocks of 40 MHz are 2.2 us, and the biases must leave 30% of that count to spare, so they must settle within 1.54 us of enable. The 0.4 pC pulses at codes 8, 12 and 20 and the risetime ratio are printed against their limits but gate nothing.
+
+The run below took 732 s on two cores for 20 simulations (`make crossings`, pulse, int_block, vga_block and bias_block at each crossing, schematic).
+
+| Bench | Figure | Limit | ss_cold_high | ss_hot_high | ff_cold_low | tt_low | tt_high | Met |
+|---|---|---|---|---|---|---|---|---|
+| pulse | risetime, 0.2 pC, worst code (ns) | at most 40 | 20.36 | 23.73 | 17.44 | 18.74 | 22.11 | yes |
+| pulse | overshoot, 0.2 pC, worst code (%) | at most 5 | 0.217 | 0.254 | 0 | 0 | 0.270 | yes |
+| pulse | risetime ratio over codes (stretch) | at most 1.3 | 1.175 | 1.201 | 1.145 | 1.155 | 1.185 | yes |
+| pulse | risetime, 0.4 pC, codes 8, 12, 20 (ns) | 40, printed only | 19.50 | 22.80 | 17.10 | 18.33 | 21.33 | yes |
+| pulse | overshoot, 0.4 pC, codes 8, 12, 20 (%) | 5, printed only | 0 | 0 | 0 | 0 | 0 | yes |
+| int_block | integrator loop margin (deg) | at least 50 | 76.02 | 75.08 | 74.50 | 74.03 | 76.11 | yes |
+| int_block | integrator margin in reset (deg) | at least 50 | 74.52 | 73.24 | 71.96 | 71.21 | 74.41 | yes |
+| vga_block | VGA margin, least of codes 0, 16, 31 at 0.25, 0.9 and 1.3 V (deg) | at least 50 | 77.60 | 76.95 | 74.15 | 74.73 | 76.43 | yes |
+| vga_block | open-loop gain, OUT at 0.15 V (dB) | at least 60 | 105.7 | 98.52 | 101.7 | 100.4 | 101.7 | yes |
+| vga_block | open-loop gain at the top of the swing (dB) | at least 60 | 92.79 | 79.75 | 90.37 | 88.56 | 88.25 | yes |
+| bias_block | VBASE_VGA impedance, 10 Hz to 20 MHz (ohm) | at most 40 | 26.74 | 35.97 | 31.23 | 38.00 | 29.81 | yes |
+| bias_block | VBASE_VGA buffer margin (deg) | at least 50 | 57.07 | 63.15 | 59.89 | 62.73 | 59.94 | yes |
+| bias_block | bias settling from enable (us) | at most 1.54 | 0.978 | 1.068 | 0.710 | 0.702 | 0.987 | yes |
+
+Every judged figure is met at every crossing. The VGA's least margin is at code 0 with OUT at rest in every corner. The closest to its limit is the impedance of VBASE_VGA at tt_low, 38.0 ohm against 40. The block bench sets the top of the swing with an input that would put OUT at VDDA - 0.08 V for a gain of exactly 6. With the VGA's gain of about 6.2, OUT lands at 1.672 V to 1.864 V, 0.026 to 0.038 V below VDDA. That is closer to the rail than the VDDA - 0.08 V of the budget, so the figure is conservative.
+
+Some recorded figures fall short of the plan's design targets, which are no limits:
+
+| Bench | Figure | Target | ss_cold_high | ss_hot_high | ff_cold_low | tt_low | tt_high |
+|---|---|---|---|---|---|---|---|
+| int_block | input noise density at 1 MHz (nV/rtHz) | 4 at tt | 3.92 | 5.03 | 4.21 | 4.56 | 4.51 |
+| int_block | int_amp supply current (uA) | 600 at tt | 773 | 777 | 773 | 775 | 775 |
+| bias_block | VBASE_VGA buffer margin (deg) | 60 | 57.07 | 63.15 | 59.89 | 62.73 | 59.94 |
+| vga_block | slew rate, full-scale step (V/us) | 100 | 91.8 | 96.2 | 99.7 | 96.9 | 99.5 |
+| pulse | gain error, worst code (%) | 5% limit at tt only | 10.92 | 10.62 | 12.87 | 13.65 | 11.14 |
+
+The gain error is large at every crossing because the MIM feedback capacitor moves by its corner spread (about 11.5%). The specification holds it to 5% at typical passives only, which CI runs. The code-31 charge gain row (2.4 to 3.6 mV/fC) is not part of these runs, since the gain bench is not among the shortest benches.
+
+The other recorded figures are in build/verify/crossings.md. In brief, the integrator's decay is 0.63 us (ff_cold_low) to 1.61 us (ss_hot_high), its GBW 176 to 292 MHz and its VINT risetime 12.2 to 14.1 ns. The VGA alone rises in 12.7 to 19.6 ns at codes 0 and 31 with at most 0.71% overshoot, idles at 0.668 to 0.720 mA, gives 364 to 454 uV of output noise at code 31 and draws less than 0.001 uA in power-down. The bias block draws 416 to 430 uA and at most 4.3 nA in power-down (ss_hot_high). VBASE_INT is 0.2375 V at 1.71 V and 0.2626 V at 1.89 V, which is 0.139 VDDA as planned, so the pulse baseline follows it (0.2373 to 0.2634 V).
+
+## Mismatch
+
+A trial of `make mismatch SAMPLES=3` ran on the schematic before the VGA's input pair and feedback network are resized (findings 16 and 19 of the design review). It took 223 s on two cores for 9 simulations. It is a trial of the pre-repair schematic and not the record, and three samples give only a rough sigma. The record is the 50-sample run on the repaired design.
+
+| Run | Corner | Figure | Limit | Count | Mean | Sigma | Worst sample | Met |
+|---|---|---|---|---|---|---|---|---|
+| linearity | ss_cold | nonlinearity (% FS) | at most 0.5 | 3 | 0.0411 | 0.0057 | 1: 0.0446 | yes |
+| linearity | ff_hot_low | nonlinearity (% FS) | at most 0.5 | 3 | 0.1719 | 0.0160 | 1: 0.1865 | yes |
+| linearity | ss_cold | output baseline (V) | none (rest 0.2375) | 3 | 0.2203 | 0.0018 | 1: 0.2190 | recorded |
+| linearity | ff_hot_low | output baseline (V) | none (rest 0.2375) | 3 | 0.2208 | 0.00004 | 2: 0.2208 | recorded |
+| gain | tt | charge gain, code 31 (mV/fC) | 2.4 to 3.6 | 3 | 3.004 | 0.0062 | 1: 3.012 | yes |
+| gain | tt | output baseline (V) | none (rest 0.25) | 3 | 0.2330 | 0.0009 | 1: 0.2323 | recorded |
+
+Every sample meets its limit. The baselines need a closer look before the record. In every sample at every corner the output rests about 17 mV below the level that the same bench gives without mismatch (gain at tt: 0.2504 V without mismatch, 0.2323 to 0.2340 V with it; gain at ff_hot_low: 0.2380 V, and 0.2208 V in each of three seeds within 0.1 mV). The spread is far smaller than the 20 mV 3-sigma budget expects, and at ff_hot_low it is almost nil. In those runs the VGA's inputs stand 1 to 5 mV apart, always with VINT above FB, so the loop is not holding OUT at rest. OUT seems held by something other than the loop once the kit's mismatch models are on. A baseline that does not move with the seed would also hide the headroom that finding 16 is about, so this is worth settling before the 50-sample record is taken.
+
+Note that a deck run by hand without signoff's ngspice start-up file (which sets `ngbehavior=hsa`) gives other mismatch draws for the same seed (OUT at rest 0.2631 V against 0.2323 V for seed 1 at tt). To repeat one sample, set `SPICE_USERINIT_DIR` to the run's `spice/` folder.
