@@ -98,7 +98,7 @@ Vinject OUT AMP_OUT DC 0 AC 1
 Iinject 0 OUT DC 0 AC 0
 Xfeedback VDDA 0 OUT FB VBASE_VGA_FAR G4 G3 G2 G1 G0 CLAMP vga_fb
 Cwire_fb FB 0 10f
-Cwire_out OUT 0 15f
+Cwire_out OUT 0 8f
 .control
 set wr_vecnames
 set wr_singlescale

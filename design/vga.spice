@@ -4,9 +4,12 @@
 Xamp VDDA VSSA EN_A IB VINT FB OUT C2 C1 C0 VBASE_VGA vga_amp
 Xfeedback VDDA VSSA OUT FB VBASE_VGA G4 G3 G2 G1 G0 CLAMP vga_fb
 
-* wire loads
-* FB: amplifier gate to Rf and the six legs, 80 um of met2 across the resistor array
+* wire loads between the two cells. vga_amp is simulated from its extracted layout, which holds
+* every wire inside it: the output devices to the Miller array and to the OUT port, the input pair's
+* gate to the INN port. What stays here is the wiring that runs outside the drawn op-amp.
+* FB: from vga_amp's INN port across the resistor array to Rf and the six legs, 80 um of met2
 Cwire_fb FB VSSA 10f
-* OUT: output devices to Rf and the clamp, 80 um of 2 um met3
-Cwire_out OUT VSSA 15f
+* OUT: from vga_amp's OUT port to Rf and the clamp, 40 um of 2 um met3 (half of the 80 um that
+* was estimated from the output devices, before the op-amp was drawn)
+Cwire_out OUT VSSA 8f
 .ends vga

@@ -78,6 +78,7 @@ close $f
 set f [open [file join $work picture.gp] w]
 puts $f "set terminal pngcairo size 900,900 font ',10'"
 puts $f "set output '$png'"
+puts $f "set termoption noenhanced"
 puts $f "set size ratio -1"
 puts $f "set xlabel 'x (um)'\nset ylabel 'y (um)'"
 puts $f "set key outside right top"
