@@ -6,7 +6,8 @@
 namespace eval draw {
   variable unit 200        ;# internal units per um
   variable gap 300         ;# space between devices in a row, above the 1.27 um between wells
-  variable pitch 160       ;# metal3 tracks: 0.5 um wide, 0.3 um apart
+  variable half 34         ;# metal3 tracks: 0.34 um wide, past a via2 by 0.025 um, 0.3 um apart
+  variable pitch 128
   variable spine_pitch 100 ;# metal2 columns that join one net's channels
   variable margin 120      ;# from a row's edge to the first track of a channel
   variable minchan 320     ;# least height of a channel, so that wells of two rows stay apart
@@ -338,7 +339,8 @@ proc draw::mim {name} {
 
 # ---------------------------------------------------------------- rows
 
-# A row is a list of units left to right, with the middle list centred on x = 0. Rows are stacked
+# A row is three lists of units left to right: the middle one centred on x = 0, or the whole row
+# where the middle one is empty. Rows are stacked
 # from the bottom with a channel below each and one above the last.
 proc draw::rows {list} {
   variable rowlist $list
@@ -363,6 +365,12 @@ proc draw::layout {} {
   set r 0
   foreach row $rowlist {
     lassign $row left middle right
+    if {![llength $middle]} {
+      # no group on the axis: the whole row is centred
+      set middle [concat $left $right]
+      set left {}
+      set right {}
+    }
     set w [expr {-$gap}]
     foreach u $middle { incr w [expr {[width $u] + $gap}] }
     set x [expr {-$w / 2}]
@@ -506,8 +514,8 @@ proc draw::layout {} {
   for {set c 0} {$c <= $nrows} {incr c} {
     foreach t $tracks($c) {
       lassign $t net k x1 x2
-      set ty [expr {$base($c) + $k * $pitch + 50}]
-      rect metal3 $x1 [expr {$ty - 50}] $x2 [expr {$ty + 50}]
+      set ty [expr {$base($c) + $k * $pitch + $draw::half}]
+      rect metal3 $x1 [expr {$ty - $draw::half}] $x2 [expr {$ty + $draw::half}]
       lappend trackx($net) [list $x1 $ty $x2]
       if {[info exists spinex($net)]} {
         via2v $spinex($net) $ty
@@ -558,7 +566,7 @@ proc draw::layout {} {
 
 proc draw::trackof {c net base} {
   foreach t $draw::tracks($c) {
-    if {[lindex $t 0] eq $net} { return [expr {$base + [lindex $t 1] * $draw::pitch + 50}] }
+    if {[lindex $t 0] eq $net} { return [expr {$base + [lindex $t 1] * $draw::pitch + $draw::half}] }
   }
   error "no track of $net in channel $c"
 }
@@ -639,9 +647,10 @@ proc via2 {cx cy} {
   rect metal3 [expr {$cx - 50}] [expr {$cy - 50}] [expr {$cx + 50}] [expr {$cy + 50}]
   rect via2 [expr {$cx - 28}] [expr {$cy - 28}] [expr {$cx + 28}] [expr {$cy + 28}]
 }
+# (on a track, whose metal3 is enough)
 proc via2v {cx cy} {
   rect metal2 [expr {$cx - 28}] [expr {$cy - 37}] [expr {$cx + 28}] [expr {$cy + 37}]
-  rect metal3 [expr {$cx - 50}] [expr {$cy - 50}] [expr {$cx + 50}] [expr {$cy + 50}]
+  rect metal3 [expr {$cx - 34}] [expr {$cy - 34}] [expr {$cx + 34}] [expr {$cy + 34}]
   rect via2 [expr {$cx - 28}] [expr {$cy - 28}] [expr {$cx + 28}] [expr {$cy + 28}]
 }
 # via3 of 0.32 um with its metal3 and metal4 pads

@@ -27,8 +27,8 @@ proc main {} {
   draw::mos DUMMY_L XMPINP 1 {TAIL TAIL TAIL TAIL}
   draw::mos DUMMY_R XMPINP 1 {TAIL TAIL TAIL TAIL}
 
-  # the long bias resistors lie in rows; the others stand
-  foreach name {XRBN XRCP XRABP XRCN XRZ0} { draw::resistor $name 270 }
+  # the long resistors lie in rows; the short ones stand
+  foreach name {XRBN XRCP XRABP XRCN XRZ0 XRZ1 XRSINK1 XRSINK2} { draw::resistor $name 270 }
   foreach name $draw::order {
     switch -glob [draw::model $name] {
       *fet_01v8* { if {$name ni {XMPINP XMPINN}} { draw::mosfet $name } }
@@ -36,19 +36,21 @@ proc main {} {
       *cap_mim* { set mims($name) [draw::mim $name] }
     }
   }
+  # Miller units: 4C, 2C and C interleaved about the middle, C2 C1 C2 C0 C2 C1 C2
   lassign $mims(XCC2) a b c d
   lassign $mims(XCC1) e f
 
   draw::rows [list \
-    [list {XRSINK1} {XMNSINK1 XMNSINK2} {XRSINK2 XMNOUT XMNFLOAT XMNFLOATEN}] \
-    [list {XMNBN XMNCN XMNCP XMNABP XMNAB2 XMNAB1} {XMNCAS1 XMNCAS2} {XMNOFFBN XMNOFFCN XMNOFFAB XMNOFFNS XMNOFFB}] \
-    [list {} {DUMMY_L XMPINP_A XMPINN_B XMPINN_C XMPINP_D DUMMY_R} {XMPOUT}] \
-    [list {XMPTAIL} {XMPCAS1 XMPCAS2} {XMPOUTEN}] \
-    [list {XMPREF XMPBN XMPCN XMPCP XMPABN} {XMPTOP1 XMPTOP2} {XMPAB2 XMPABEN XMPAB1 XMPOFFIB XMPOFFCP XMPOFFMG XMPOFFA XMPOFFBP XMPOFFPS}] \
-    [list {XMPENB XMNENB XMPENON XMNENON} {XMPC2B XMNC2B XMPC2ON XMNC2ON XMPC1B XMNC1B XMPC1ON XMNC1ON XMPC0B XMNC0B XMPC0ON XMNC0ON} {XRBN}] \
-    [list {XRCP} {} {XRABP}] \
-    [list {XRCN} {XRZ0 XMSW0 XRZ1 XMSW1 XRZ2 XMSW2} {XRZFIXED}] \
-    [list {XMPFLOAT} [list $a $e $b XCC0 $c $f $d] {XCCFIXED}] \
+    [list {XMNBN XMNCP XMNABP XMNCN XMNAB2 XMNAB1} {XRSINK1 XMNSINK1 XMNSINK2 XRSINK2} {XMNOUT XMNFLOAT XMNFLOATEN}] \
+    [list {XMNOFFBN XMNOFFCN XMNOFFAB XMNOFFNS XMNOFFB} {XMNCAS1 XMNCAS2} {XMSW2 XMSW1 XMSW0}] \
+    [list {} {DUMMY_L XMPINP_A XMPINN_B XMPINN_C XMPINP_D DUMMY_R} {XMPOUT XMPOUTEN}] \
+    [list {XMPTAIL} {XMPCAS1 XMPCAS2} {XMPAB2 XMPABEN XMPAB1}] \
+    [list {XMPREF XMPBN XMPCN XMPCP XMPABN} {XMPTOP1 XMPTOP2} {XMPOFFIB XMPOFFCP XMPOFFMG XMPOFFA XMPOFFBP XMPOFFPS}] \
+    [list {XMPENB XMNENB XMPENON XMNENON} {} {XRBN XRCN}] \
+    [list {XMPC2B XMNC2B XMPC2ON XMNC2ON XMPC1B XMNC1B} {} {XRCP}] \
+    [list {XMPC1ON XMNC1ON XMPC0B XMNC0B XMPC0ON XMNC0ON} {} {XRABP}] \
+    [list {XCCFIXED XMPFLOAT} {} {XRZ0 XRZ1 XRZ2 XRZFIXED}] \
+    [list {} [list $a $e $b XCC0 $c $f $d] {}] \
   ]
   draw::layout
   draw::report
@@ -66,7 +68,7 @@ proc main {} {
       label $port FreeSans 0.2um 0 0 0 c metal2
     } elseif {[info exists draw::trackx($port)]} {
       lassign [lindex $draw::trackx($port) 0] x1 y x2
-      box $x1 [expr {$y - 50}] [expr {$x1 + 100}] [expr {$y + 50}]
+      box $x1 [expr {$y - 34}] [expr {$x1 + 68}] [expr {$y + 34}]
       label $port FreeSans 0.2um 0 0 0 c metal3
     } else {
       # a port that no device uses: a metal3 piece of its own below the bottom channel
