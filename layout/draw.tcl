@@ -221,15 +221,19 @@ proc draw::mos {unit name nf nets args} {
   if {[llength $bottom]} {
     # join the pads below to the bar above by a metal1 rail right of the strips
     set low [hull $bottom]
-    set rx1 [expr {[lindex $strips end 2] + 30}]
+    set rx1 [expr {[lindex $strips end 2] + 36}]
     set rx2 [expr {$rx1 + 52}]
     lappend straps metal1 [list [lindex $low 0] [lindex $low 1] $rx2 [lindex $low 3]]
     lappend straps metal1 [list $rx1 [lindex $low 1] $rx2 $gy2]
     set gx2 [expr {max($gx2, $rx2)}]
   }
   lappend straps metal1 [list $gx1 $gy1 $gx2 $gy2]
-  set gx [expr {($gx1 + $gx2) / 2}]
-  lappend pins [list $g up m1h $gx [expr {($gy1 + $gy2) / 2}] $gx1 $gx2]
+  if {[llength $bottom]} {
+    # the gate's via on the rail, clear of the strips
+    lappend pins [list $g up m1 [expr {$rx1 + 26}] [expr {$gy2 - 32}]]
+  } else {
+    lappend pins [list $g up m1h [expr {($gx1 + $gx2) / 2}] [expr {($gy1 + $gy2) / 2}]]
+  }
   # body: the metal1 bar on the guard ring's left side, left of everything else
   set ring [lindex [touching $cell {metal1 viali} {psubdiffcont nsubdiffcont}] 0]
   lassign $ring x1 y1 x2 y2
