@@ -242,6 +242,64 @@ proc draw::mos {unit name nf nets args} {
   lappend placed($name) $unit
 }
 
+# Devices of one model, width and length in one generated cell, finger groups side by side in one
+# guard ring: segments are {name nets nf}, name giving the sizes (a dummy names a real device and has
+# one net on every terminal). Neighbouring segments share a strip, which must be one net; every
+# gate pad must lie above the fingers; one body.
+proc draw::matched {unit segments} {
+  variable units
+  variable placed
+  set name0 [lindex $segments 0 0]
+  set model [model $name0]
+  set w [format %.3f [expr {[size $name0 w] / [size $name0 nf]}]]
+  set L [size $name0 l]
+  set body [lindex $segments 0 1 3]
+  set total 0
+  foreach seg $segments {
+    lassign $seg name nets nf
+    set sw [format %.3f [expr {[size $name w] / [size $name nf]}]]
+    if {[model $name] ne $model || $sw != $w || [size $name l] != $L || [lindex $nets 3] ne $body} {
+      error "$unit: $name differs from $name0 in model, finger width, length or body"
+    }
+    incr total $nf
+  }
+  set cell [gencell $model w $w l $L nf $total guard 1 topc 1 botc 0 viagl 100]
+  set strips [touching $cell {metal1 viali} {ndiffc pdiffc}]
+  if {[llength $strips] != $total + 1} { error "$unit: [llength $strips] strips for $total fingers" }
+  set pads [touching $cell {metal1 viali} {polycont}]
+  set sy2 [tcl::mathfunc::max {*}[lmap r $strips {lindex $r 3}]]
+  foreach r $pads { if {[lindex $r 1] < $sy2} { error "$unit: gate pads below the fingers; the length is too short" } }
+  if {[llength $pads] != $total} { error "$unit: [llength $pads] gate pads for $total fingers" }
+  set pins {}
+  set straps {}
+  set o 0
+  foreach seg $segments {
+    lassign $seg name nets nf
+    lassign $nets d g s b
+    for {set i 0} {$i <= $nf} {incr i} {
+      set k [expr {$o + $i}]
+      set net [expr {$i % 2 ? $d : $s}]
+      if {[info exists strip($k)] && $strip($k) ne $net} { error "$unit: $name meets its neighbour on $net and $strip($k)" }
+      set strip($k) $net
+    }
+    lassign [hull [lrange $pads $o [expr {$o + $nf - 1}]]] gx1 gy1 gx2 gy2
+    lappend straps metal1 [list $gx1 $gy1 $gx2 $gy2]
+    lappend pins [list $g up m1h [expr {($gx1 + $gx2) / 2}] [expr {($gy1 + $gy2) / 2}]]
+    if {[llength [lsort -unique $nets]] > 1} { lappend placed($name) $unit }
+    incr o $nf
+  }
+  set k 0
+  foreach r $strips {
+    lassign $r x1 y1 x2 y2
+    lappend pins [list $strip($k) down m1 [expr {($x1 + $x2) / 2}] [expr {$y1 + 32}]]
+    incr k
+  }
+  set ring [lindex [touching $cell {metal1 viali} {psubdiffcont nsubdiffcont}] 0]
+  lassign $ring x1 y1 x2 y2
+  lappend pins [list $body down m1 [expr {($x1 + $x2) / 2}] [expr {$y1 + 32}]]
+  set units($unit) [dict create name $unit cell $cell bbox [bbox $cell] pins $pins straps $straps]
+}
+
 proc draw::hull {rs} {
   set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
   foreach r $rs {
@@ -330,7 +388,8 @@ proc draw::mim {name} {
   lappend straps metal4 [list $x1 [expr {$sy - 40}] $x2 $y1]
   set pins [list [list $top down m4 $tx $sy] [list $bottom down m4 $bx $sy]]
   lassign [bbox $cell] x1 y1 x2 y2
-  set box [list $x1 [expr {$sy - 60}] $x2 $y2]
+  # and metal3 tracks stay 1.4 um above it
+  set box [list $x1 [expr {$sy - 60}] $x2 [expr {$y2 + 280}]]
   set us {}
   for {set i 0} {$i < $n} {incr i} {
     set u [expr {$n > 1 ? "${name}_$i" : $name}]
@@ -682,4 +741,7 @@ proc draw::report {} {
     puts "channel $c: [llength [lsort -unique [lmap t $tracks($c) {lindex $t 1}]]] tracks, nets [lmap t $tracks($c) {lindex $t 0}]"
   }
   puts "spine: [array size draw::spinex] columns"
+  select top cell
+  lassign [box values] x1 y1 x2 y2
+  puts [format "area: %.1f by %.1f um, %.0f um2" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]]
 }

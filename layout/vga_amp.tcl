@@ -16,16 +16,28 @@ proc main {} {
   snap internal
   draw::read_netlist $root/build/sch/vga_amp.spice vga_amp
 
-  # input pair: each device in two halves, ABBA, a dummy at each end tied to TAIL
+  # input pair: each device in two halves, ABBA, a dummy finger at each end with every terminal on
+  # TAIL. Halves of even nf share their diffusion in one guard ring of TAIL; halves of odd nf, which
+  # would meet on two drains, each get a ring of their own.
   set nf [expr {int([draw::size XMPINP nf])}]
   if {$nf % 2 || $nf != int([draw::size XMPINN nf])} { error "the input pair needs one even nf, not $nf" }
   set half [expr {$nf / 2}]
-  draw::mos XMPINP_A XMPINP $half [draw::nodes XMPINP]
-  draw::mos XMPINN_B XMPINN $half [draw::nodes XMPINN]
-  draw::mos XMPINN_C XMPINN $half [draw::nodes XMPINN]
-  draw::mos XMPINP_D XMPINP $half [draw::nodes XMPINP]
-  draw::mos DUMMY_L XMPINP 1 {TAIL TAIL TAIL TAIL}
-  draw::mos DUMMY_R XMPINP 1 {TAIL TAIL TAIL TAIL}
+  set dummy {TAIL TAIL TAIL TAIL}
+  set P [draw::nodes XMPINP]
+  set N [draw::nodes XMPINN]
+  if {$half % 2 == 0} {
+    draw::matched PAIR [list [list XMPINP $dummy 1] [list XMPINP $P $half] [list XMPINN $N $half] \
+      [list XMPINN $N $half] [list XMPINP $P $half] [list XMPINP $dummy 1]]
+    set pair {PAIR}
+  } else {
+    draw::mos DUMMY_L XMPINP 1 $dummy
+    draw::mos XMPINP_A XMPINP $half $P
+    draw::mos XMPINN_B XMPINN $half $N
+    draw::mos XMPINN_C XMPINN $half $N
+    draw::mos XMPINP_D XMPINP $half $P
+    draw::mos DUMMY_R XMPINP 1 $dummy
+    set pair {DUMMY_L XMPINP_A XMPINN_B XMPINN_C XMPINP_D DUMMY_R}
+  }
 
   # the long resistors lie in rows; the short ones stand
   foreach name {XRBN XRCP XRABP XRCN XRZ0 XRZ1 XRSINK1 XRSINK2} { draw::resistor $name 270 }
@@ -42,18 +54,17 @@ proc main {} {
 
   draw::rows [list \
     [list {XMNBN XMNCP XMNABP XMNCN XMNAB2 XMNAB1} {XRSINK1 XMNSINK1 XMNSINK2 XRSINK2} {XMNOUT XMNFLOAT XMNFLOATEN}] \
-    [list {XMNOFFBN XMNOFFCN XMNOFFAB XMNOFFNS XMNOFFB} {XMNCAS1 XMNCAS2} {XMSW2 XMSW1 XMSW0}] \
-    [list {} {DUMMY_L XMPINP_A XMPINN_B XMPINN_C XMPINP_D DUMMY_R} {XMPOUT XMPOUTEN}] \
+    [list {XMNOFFBN XMNOFFCN XMNOFFAB XMNOFFNS XMNOFFB} {XMNCAS1 XMNCAS2} {}] \
+    [list {} $pair {XMPOUT XMPFLOAT XMPOUTEN}] \
     [list {XMPTAIL} {XMPCAS1 XMPCAS2} {XMPAB2 XMPABEN XMPAB1}] \
     [list {XMPREF XMPBN XMPCN XMPCP XMPABN} {XMPTOP1 XMPTOP2} {XMPOFFIB XMPOFFCP XMPOFFMG XMPOFFA XMPOFFBP XMPOFFPS}] \
     [list {XMPENB XMNENB XMPENON XMNENON} {} {XRBN XRCN}] \
     [list {XMPC2B XMNC2B XMPC2ON XMNC2ON XMPC1B XMNC1B} {} {XRCP}] \
     [list {XMPC1ON XMNC1ON XMPC0B XMNC0B XMPC0ON XMNC0ON} {} {XRABP}] \
-    [list {XCCFIXED XMPFLOAT} {} {XRZ0 XRZ1 XRZ2 XRZFIXED}] \
+    [list {XCCFIXED} {} {XRZFIXED XMSW0 XRZ0 XMSW1 XRZ1 XMSW2 XRZ2}] \
     [list {} [list $a $e $b XCC0 $c $f $d] {}] \
   ]
   draw::layout
-  draw::report
 
   # every device of the netlist must be drawn
   foreach name $draw::order {
@@ -78,6 +89,7 @@ proc main {} {
     }
     port make
   }
+  draw::report
   select top cell
   save vga_amp
   writeall force
