@@ -6,7 +6,8 @@
 namespace eval draw {
   variable unit 200        ;# internal units per um
   variable gap 300         ;# space between devices in a row, above the 1.27 um between wells
-  variable pitch 160       ;# metal3 tracks: 0.5 um wide, 0.3 um apart
+  variable half 34         ;# metal3 tracks: 0.34 um wide, past a via2 by 0.025 um, 0.3 um apart
+  variable pitch 128
   variable spine_pitch 100 ;# metal2 columns that join one net's channels
   variable margin 120      ;# from a row's edge to the first track of a channel
   variable minchan 320     ;# least height of a channel, so that wells of two rows stay apart
@@ -220,21 +221,83 @@ proc draw::mos {unit name nf nets args} {
   if {[llength $bottom]} {
     # join the pads below to the bar above by a metal1 rail right of the strips
     set low [hull $bottom]
-    set rx1 [expr {[lindex $strips end 2] + 30}]
+    set rx1 [expr {[lindex $strips end 2] + 36}]
     set rx2 [expr {$rx1 + 52}]
     lappend straps metal1 [list [lindex $low 0] [lindex $low 1] $rx2 [lindex $low 3]]
     lappend straps metal1 [list $rx1 [lindex $low 1] $rx2 $gy2]
     set gx2 [expr {max($gx2, $rx2)}]
   }
   lappend straps metal1 [list $gx1 $gy1 $gx2 $gy2]
-  set gx [expr {($gx1 + $gx2) / 2}]
-  lappend pins [list $g up m1h $gx [expr {($gy1 + $gy2) / 2}] $gx1 $gx2]
+  if {[llength $bottom]} {
+    # the gate's via on the rail, clear of the strips
+    lappend pins [list $g up m1 [expr {$rx1 + 26}] [expr {$gy2 - 32}]]
+  } else {
+    lappend pins [list $g up m1h [expr {($gx1 + $gx2) / 2}] [expr {($gy1 + $gy2) / 2}]]
+  }
   # body: the metal1 bar on the guard ring's left side, left of everything else
   set ring [lindex [touching $cell {metal1 viali} {psubdiffcont nsubdiffcont}] 0]
   lassign $ring x1 y1 x2 y2
   lappend pins [list $b down m1 [expr {($x1 + $x2) / 2}] [expr {$y1 + 32}]]
   set units($unit) [dict create name $name cell $cell bbox [bbox $cell] pins $pins straps $straps]
   lappend placed($name) $unit
+}
+
+# Devices of one model, width and length in one generated cell, finger groups side by side in one
+# guard ring: segments are {name nets nf}, name giving the sizes (a dummy names a real device and has
+# one net on every terminal). Neighbouring segments share a strip, which must be one net; every
+# gate pad must lie above the fingers; one body.
+proc draw::matched {unit segments} {
+  variable units
+  variable placed
+  set name0 [lindex $segments 0 0]
+  set model [model $name0]
+  set w [format %.3f [expr {[size $name0 w] / [size $name0 nf]}]]
+  set L [size $name0 l]
+  set body [lindex $segments 0 1 3]
+  set total 0
+  foreach seg $segments {
+    lassign $seg name nets nf
+    set sw [format %.3f [expr {[size $name w] / [size $name nf]}]]
+    if {[model $name] ne $model || $sw != $w || [size $name l] != $L || [lindex $nets 3] ne $body} {
+      error "$unit: $name differs from $name0 in model, finger width, length or body"
+    }
+    incr total $nf
+  }
+  set cell [gencell $model w $w l $L nf $total guard 1 topc 1 botc 0 viagl 100]
+  set strips [touching $cell {metal1 viali} {ndiffc pdiffc}]
+  if {[llength $strips] != $total + 1} { error "$unit: [llength $strips] strips for $total fingers" }
+  set pads [touching $cell {metal1 viali} {polycont}]
+  set sy2 [tcl::mathfunc::max {*}[lmap r $strips {lindex $r 3}]]
+  foreach r $pads { if {[lindex $r 1] < $sy2} { error "$unit: gate pads below the fingers; the length is too short" } }
+  if {[llength $pads] != $total} { error "$unit: [llength $pads] gate pads for $total fingers" }
+  set pins {}
+  set straps {}
+  set o 0
+  foreach seg $segments {
+    lassign $seg name nets nf
+    lassign $nets d g s b
+    for {set i 0} {$i <= $nf} {incr i} {
+      set k [expr {$o + $i}]
+      set net [expr {$i % 2 ? $d : $s}]
+      if {[info exists strip($k)] && $strip($k) ne $net} { error "$unit: $name meets its neighbour on $net and $strip($k)" }
+      set strip($k) $net
+    }
+    lassign [hull [lrange $pads $o [expr {$o + $nf - 1}]]] gx1 gy1 gx2 gy2
+    lappend straps metal1 [list $gx1 $gy1 $gx2 $gy2]
+    lappend pins [list $g up m1h [expr {($gx1 + $gx2) / 2}] [expr {($gy1 + $gy2) / 2}]]
+    if {[llength [lsort -unique $nets]] > 1} { lappend placed($name) $unit }
+    incr o $nf
+  }
+  set k 0
+  foreach r $strips {
+    lassign $r x1 y1 x2 y2
+    lappend pins [list $strip($k) down m1 [expr {($x1 + $x2) / 2}] [expr {$y1 + 32}]]
+    incr k
+  }
+  set ring [lindex [touching $cell {metal1 viali} {psubdiffcont nsubdiffcont}] 0]
+  lassign $ring x1 y1 x2 y2
+  lappend pins [list $body down m1 [expr {($x1 + $x2) / 2}] [expr {$y1 + 32}]]
+  set units($unit) [dict create name $unit cell $cell bbox [bbox $cell] pins $pins straps $straps]
 }
 
 proc draw::hull {rs} {
@@ -325,7 +388,8 @@ proc draw::mim {name} {
   lappend straps metal4 [list $x1 [expr {$sy - 40}] $x2 $y1]
   set pins [list [list $top down m4 $tx $sy] [list $bottom down m4 $bx $sy]]
   lassign [bbox $cell] x1 y1 x2 y2
-  set box [list $x1 [expr {$sy - 60}] $x2 $y2]
+  # and metal3 tracks stay 1.4 um above it
+  set box [list $x1 [expr {$sy - 60}] $x2 [expr {$y2 + 280}]]
   set us {}
   for {set i 0} {$i < $n} {incr i} {
     set u [expr {$n > 1 ? "${name}_$i" : $name}]
@@ -338,7 +402,8 @@ proc draw::mim {name} {
 
 # ---------------------------------------------------------------- rows
 
-# A row is a list of units left to right, with the middle list centred on x = 0. Rows are stacked
+# A row is three lists of units left to right: the middle one centred on x = 0, or the whole row
+# where the middle one is empty. Rows are stacked
 # from the bottom with a channel below each and one above the last.
 proc draw::rows {list} {
   variable rowlist $list
@@ -363,6 +428,12 @@ proc draw::layout {} {
   set r 0
   foreach row $rowlist {
     lassign $row left middle right
+    if {![llength $middle]} {
+      # no group on the axis: the whole row is centred
+      set middle [concat $left $right]
+      set left {}
+      set right {}
+    }
     set w [expr {-$gap}]
     foreach u $middle { incr w [expr {[width $u] + $gap}] }
     set x [expr {-$w / 2}]
@@ -506,8 +577,8 @@ proc draw::layout {} {
   for {set c 0} {$c <= $nrows} {incr c} {
     foreach t $tracks($c) {
       lassign $t net k x1 x2
-      set ty [expr {$base($c) + $k * $pitch + 50}]
-      rect metal3 $x1 [expr {$ty - 50}] $x2 [expr {$ty + 50}]
+      set ty [expr {$base($c) + $k * $pitch + $draw::half}]
+      rect metal3 $x1 [expr {$ty - $draw::half}] $x2 [expr {$ty + $draw::half}]
       lappend trackx($net) [list $x1 $ty $x2]
       if {[info exists spinex($net)]} {
         via2v $spinex($net) $ty
@@ -558,7 +629,7 @@ proc draw::layout {} {
 
 proc draw::trackof {c net base} {
   foreach t $draw::tracks($c) {
-    if {[lindex $t 0] eq $net} { return [expr {$base + [lindex $t 1] * $draw::pitch + 50}] }
+    if {[lindex $t 0] eq $net} { return [expr {$base + [lindex $t 1] * $draw::pitch + $draw::half}] }
   }
   error "no track of $net in channel $c"
 }
@@ -639,9 +710,10 @@ proc via2 {cx cy} {
   rect metal3 [expr {$cx - 50}] [expr {$cy - 50}] [expr {$cx + 50}] [expr {$cy + 50}]
   rect via2 [expr {$cx - 28}] [expr {$cy - 28}] [expr {$cx + 28}] [expr {$cy + 28}]
 }
+# (on a track, whose metal3 is enough)
 proc via2v {cx cy} {
   rect metal2 [expr {$cx - 28}] [expr {$cy - 37}] [expr {$cx + 28}] [expr {$cy + 37}]
-  rect metal3 [expr {$cx - 50}] [expr {$cy - 50}] [expr {$cx + 50}] [expr {$cy + 50}]
+  rect metal3 [expr {$cx - 34}] [expr {$cy - 34}] [expr {$cx + 34}] [expr {$cy + 34}]
   rect via2 [expr {$cx - 28}] [expr {$cy - 28}] [expr {$cx + 28}] [expr {$cy + 28}]
 }
 # via3 of 0.32 um with its metal3 and metal4 pads
@@ -669,4 +741,7 @@ proc draw::report {} {
     puts "channel $c: [llength [lsort -unique [lmap t $tracks($c) {lindex $t 1}]]] tracks, nets [lmap t $tracks($c) {lindex $t 0}]"
   }
   puts "spine: [array size draw::spinex] columns"
+  select top cell
+  lassign [box values] x1 y1 x2 y2
+  puts [format "area: %.1f by %.1f um, %.0f um2" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}] [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]]
 }

@@ -16,19 +16,31 @@ proc main {} {
   snap internal
   draw::read_netlist $root/build/sch/vga_amp.spice vga_amp
 
-  # input pair: each device in two halves, ABBA, a dummy at each end tied to TAIL
+  # input pair: each device in two halves, ABBA, a dummy finger at each end with every terminal on
+  # TAIL. Halves of even nf share their diffusion in one guard ring of TAIL; halves of odd nf, which
+  # would meet on two drains, each get a ring of their own.
   set nf [expr {int([draw::size XMPINP nf])}]
   if {$nf % 2 || $nf != int([draw::size XMPINN nf])} { error "the input pair needs one even nf, not $nf" }
   set half [expr {$nf / 2}]
-  draw::mos XMPINP_A XMPINP $half [draw::nodes XMPINP]
-  draw::mos XMPINN_B XMPINN $half [draw::nodes XMPINN]
-  draw::mos XMPINN_C XMPINN $half [draw::nodes XMPINN]
-  draw::mos XMPINP_D XMPINP $half [draw::nodes XMPINP]
-  draw::mos DUMMY_L XMPINP 1 {TAIL TAIL TAIL TAIL}
-  draw::mos DUMMY_R XMPINP 1 {TAIL TAIL TAIL TAIL}
+  set dummy {TAIL TAIL TAIL TAIL}
+  set P [draw::nodes XMPINP]
+  set N [draw::nodes XMPINN]
+  if {$half % 2 == 0} {
+    draw::matched PAIR [list [list XMPINP $dummy 1] [list XMPINP $P $half] [list XMPINN $N $half] \
+      [list XMPINN $N $half] [list XMPINP $P $half] [list XMPINP $dummy 1]]
+    set pair {PAIR}
+  } else {
+    draw::mos DUMMY_L XMPINP 1 $dummy
+    draw::mos XMPINP_A XMPINP $half $P
+    draw::mos XMPINN_B XMPINN $half $N
+    draw::mos XMPINN_C XMPINN $half $N
+    draw::mos XMPINP_D XMPINP $half $P
+    draw::mos DUMMY_R XMPINP 1 $dummy
+    set pair {DUMMY_L XMPINP_A XMPINN_B XMPINN_C XMPINP_D DUMMY_R}
+  }
 
-  # the long bias resistors lie in rows; the others stand
-  foreach name {XRBN XRCP XRABP XRCN XRZ0} { draw::resistor $name 270 }
+  # the long resistors lie in rows; the short ones stand
+  foreach name {XRBN XRCP XRABP XRCN XRZ0 XRZ1 XRSINK1 XRSINK2} { draw::resistor $name 270 }
   foreach name $draw::order {
     switch -glob [draw::model $name] {
       *fet_01v8* { if {$name ni {XMPINP XMPINN}} { draw::mosfet $name } }
@@ -36,22 +48,23 @@ proc main {} {
       *cap_mim* { set mims($name) [draw::mim $name] }
     }
   }
+  # Miller units: 4C, 2C and C interleaved about the middle, C2 C1 C2 C0 C2 C1 C2
   lassign $mims(XCC2) a b c d
   lassign $mims(XCC1) e f
 
   draw::rows [list \
-    [list {XRSINK1} {XMNSINK1 XMNSINK2} {XRSINK2 XMNOUT XMNFLOAT XMNFLOATEN}] \
-    [list {XMNBN XMNCN XMNCP XMNABP XMNAB2 XMNAB1} {XMNCAS1 XMNCAS2} {XMNOFFBN XMNOFFCN XMNOFFAB XMNOFFNS XMNOFFB}] \
-    [list {} {DUMMY_L XMPINP_A XMPINN_B XMPINN_C XMPINP_D DUMMY_R} {XMPOUT}] \
-    [list {XMPTAIL} {XMPCAS1 XMPCAS2} {XMPOUTEN}] \
-    [list {XMPREF XMPBN XMPCN XMPCP XMPABN} {XMPTOP1 XMPTOP2} {XMPAB2 XMPABEN XMPAB1 XMPOFFIB XMPOFFCP XMPOFFMG XMPOFFA XMPOFFBP XMPOFFPS}] \
-    [list {XMPENB XMNENB XMPENON XMNENON} {XMPC2B XMNC2B XMPC2ON XMNC2ON XMPC1B XMNC1B XMPC1ON XMNC1ON XMPC0B XMNC0B XMPC0ON XMNC0ON} {XRBN}] \
-    [list {XRCP} {} {XRABP}] \
-    [list {XRCN} {XRZ0 XMSW0 XRZ1 XMSW1 XRZ2 XMSW2} {XRZFIXED}] \
-    [list {XMPFLOAT} [list $a $e $b XCC0 $c $f $d] {XCCFIXED}] \
+    [list {XMNBN XMNCP XMNABP XMNCN XMNAB2 XMNAB1} {XRSINK1 XMNSINK1 XMNSINK2 XRSINK2} {XMNOUT XMNFLOAT XMNFLOATEN}] \
+    [list {XMNOFFBN XMNOFFCN XMNOFFAB XMNOFFNS XMNOFFB} {XMNCAS1 XMNCAS2} {}] \
+    [list {} $pair {XMPOUT XMPFLOAT XMPOUTEN}] \
+    [list {XMPTAIL} {XMPCAS1 XMPCAS2} {XMPAB2 XMPABEN XMPAB1}] \
+    [list {XMPREF XMPBN XMPCN XMPCP XMPABN} {XMPTOP1 XMPTOP2} {XMPOFFIB XMPOFFCP XMPOFFMG XMPOFFA XMPOFFBP XMPOFFPS}] \
+    [list {XMPENB XMNENB XMPENON XMNENON} {} {XRBN XRCN}] \
+    [list {XMPC2B XMNC2B XMPC2ON XMNC2ON XMPC1B XMNC1B} {} {XRCP}] \
+    [list {XMPC1ON XMNC1ON XMPC0B XMNC0B XMPC0ON XMNC0ON} {} {XRABP}] \
+    [list {XCCFIXED} {} {XRZFIXED XMSW0 XRZ0 XMSW1 XRZ1 XMSW2 XRZ2}] \
+    [list {} [list $a $e $b XCC0 $c $f $d] {}] \
   ]
   draw::layout
-  draw::report
 
   # every device of the netlist must be drawn
   foreach name $draw::order {
@@ -66,7 +79,7 @@ proc main {} {
       label $port FreeSans 0.2um 0 0 0 c metal2
     } elseif {[info exists draw::trackx($port)]} {
       lassign [lindex $draw::trackx($port) 0] x1 y x2
-      box $x1 [expr {$y - 50}] [expr {$x1 + 100}] [expr {$y + 50}]
+      box $x1 [expr {$y - 34}] [expr {$x1 + 68}] [expr {$y + 34}]
       label $port FreeSans 0.2um 0 0 0 c metal3
     } else {
       # a port that no device uses: a metal3 piece of its own below the bottom channel
@@ -76,6 +89,7 @@ proc main {} {
     }
     port make
   }
+  draw::report
   select top cell
   save vga_amp
   writeall force
