@@ -358,6 +358,23 @@ proc draw::resistor {name {orient 0}} {
   lappend placed($name) $name
 }
 
+# a unit flipped left to right about its origin (getcell's h), the mirror image of its twin
+proc draw::mirror {u} {
+  variable units
+  if {[dict exists $units($u) orient]} { error "$u is turned already" }
+  set pins [lmap p [dict get $units($u) pins] { lreplace $p 3 3 [expr {-[lindex $p 3]}] }]
+  set straps {}
+  foreach {layer r} [dict get $units($u) straps] {
+    lassign $r x1 y1 x2 y2
+    lappend straps $layer [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+  }
+  lassign [dict get $units($u) bbox] x1 y1 x2 y2
+  dict set units($u) pins $pins
+  dict set units($u) straps $straps
+  dict set units($u) bbox [list [expr {-$x2}] $y1 [expr {-$x1}] $y2]
+  dict set units($u) orient h
+}
+
 # a rect of a cell turned as getcell's 270 turns it: x y to -y x
 proc draw::turn {r} {
   lassign $r x1 y1 x2 y2
@@ -560,7 +577,7 @@ proc draw::layout {} {
     lassign $at($u) ux uy
     box $ux $uy $ux $uy
     set orient [expr {[dict exists $units($u) orient] ? [dict get $units($u) orient] : 0}]
-    if {$orient == 0} {
+    if {$orient eq "0"} {
       getcell [dict get $units($u) cell] child 0 0 parent $ux $uy
     } else {
       getcell [dict get $units($u) cell] $orient child 0 0 parent $ux $uy

@@ -48,6 +48,8 @@ proc main {} {
       *cap_mim* { set mims($name) [draw::mim $name] }
     }
   }
+  # the right one of each twin on the axis is the mirror image of the left one
+  foreach u {XMNSINK2 XMNCAS2 XMPCAS2 XMPTOP2} { draw::mirror $u }
   # Miller units: 4C, 2C and C interleaved about the middle, C2 C1 C2 C0 C2 C1 C2
   lassign $mims(XCC2) a b c d
   lassign $mims(XCC1) e f
