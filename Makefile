@@ -52,7 +52,7 @@ VERIFY_JOBS ?= 2
 SAMPLES ?= 50
 
 # Each block's shortest bench and the pulse bench at the five crossings outside CI
-crossings: all
+crossings: layout
 	@mkdir -p build/verify
 	@start=$$(date +%s); \
 	{ signoff sim -j $(VERIFY_JOBS) --out build/verify/crossings verify/crossings.toml \
@@ -65,7 +65,7 @@ crossings: all
 
 # Fixed-seed mismatch samples of linearity at ss_cold and ff_hot_low and of gain at tt.
 # SAMPLES=3 tries it out on the first three seeds of the fifty.
-mismatch: all
+mismatch: layout
 	@mkdir -p build/verify
 	@start=$$(date +%s); \
 	{ signoff sim -j $(VERIFY_JOBS) --samples $(SAMPLES) --out build/verify/mismatch verify/mismatch.toml \
