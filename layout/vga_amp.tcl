@@ -54,15 +54,20 @@ proc main {} {
   lassign $mims(XCC2) a b c d
   lassign $mims(XCC1) e f
 
+  # rows from the bottom: sinks with their degeneration and the bias sinks, the output nfet with
+  # the class-AB nfets beside it; the nfet cascodes; the input pair with the output pfets and the
+  # class-AB pfet beside it; the pfet cascodes; the top mirrors with the tail, the bias pfets and
+  # the power-down pfets; the enable and code logic with the power-down nfets beside the lying bias
+  # resistors; the nulling resistors and their switches under the MIM array, and the array
   draw::rows [list \
     [list {XMNBN XMNCP XMNABP XMNCN XMNAB2 XMNAB1} {XRSINK1 XMNSINK1 XMNSINK2 XRSINK2} {XMNOUT XMNFLOAT XMNFLOATEN}] \
-    [list {XMNOFFBN XMNOFFCN XMNOFFAB XMNOFFNS XMNOFFB} {XMNCAS1 XMNCAS2} {}] \
-    [list {} $pair {XMPOUT XMPFLOAT XMPOUTEN}] \
-    [list {XMPTAIL} {XMPCAS1 XMPCAS2} {XMPAB2 XMPABEN XMPAB1}] \
-    [list {XMPREF XMPBN XMPCN XMPCP XMPABN} {XMPTOP1 XMPTOP2} {XMPOFFIB XMPOFFCP XMPOFFMG XMPOFFA XMPOFFBP XMPOFFPS}] \
-    [list {XMPENB XMNENB XMPENON XMNENON} {} {XRBN XRCN}] \
-    [list {XMPC2B XMNC2B XMPC2ON XMNC2ON XMPC1B XMNC1B} {} {XRCP}] \
-    [list {XMPC1ON XMNC1ON XMPC0B XMNC0B XMPC0ON XMNC0ON} {} {XRABP}] \
+    [list {} {XMNCAS1 XMNCAS2} {}] \
+    [list {XMPOUTEN} $pair {XMPOUT XMPFLOAT}] \
+    [list {} {XMPCAS1 XMPCAS2} {}] \
+    [list {XMPTAIL XMPREF XMPBN XMPCN XMPCP XMPABN} {XMPTOP1 XMPTOP2} {XMPAB2 XMPABEN XMPAB1 XMPOFFIB XMPOFFCP XMPOFFMG XMPOFFA XMPOFFBP XMPOFFPS}] \
+    [list {XMPENB XMNENB XMPENON XMNENON XMNOFFB} {} {XRBN XRCN}] \
+    [list {XMPC2B XMNC2B XMPC2ON XMNC2ON XMPC1B XMNC1B XMNOFFBN XMNOFFCN} {} {XRCP}] \
+    [list {XMPC1ON XMNC1ON XMPC0B XMNC0B XMPC0ON XMNC0ON XMNOFFAB XMNOFFNS} {} {XRABP}] \
     [list {XCCFIXED} {} {XRZFIXED XMSW0 XRZ0 XMSW1 XRZ1 XMSW2 XRZ2}] \
     [list {} [list $a $e $b XCC0 $c $f $d] {}] \
   ]
