@@ -441,6 +441,18 @@ proc draw::layout {} {
   variable spine_pitch
   variable at
   variable rowy
+  # every unit in exactly one row, every row entry a unit
+  set listed {}
+  foreach row $rowlist {
+    foreach u [concat {*}$row] {
+      if {![info exists units($u)]} { error "row entry $u is no drawn device of the netlist" }
+      if {$u in $listed} { error "$u is in two rows" }
+      lappend listed $u
+    }
+  }
+  foreach u [array names units] {
+    if {$u ni $listed} { error "[dict get $units($u) name] is drawn as $u but placed in no row" }
+  }
   # x of every unit: its origin left of its box
   set r 0
   foreach row $rowlist {
