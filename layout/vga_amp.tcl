@@ -10,6 +10,35 @@ file mkdir $root/build/mag $root/build/gds
 cd $root/build/mag
 source $here/draw.tcl
 
+# Units of several capacitors in one row, symmetric about its middle: one unit of each odd count in
+# the middle, the rest halved and dealt out to both sides in turn, the largest count first.
+proc centroid {groups} {
+  set middle {}
+  set side {}
+  foreach g $groups {
+    if {[llength $g] % 2} {
+      lappend middle [lindex $g 0]
+      set g [lrange $g 1 end]
+    }
+    lappend side [lrange $g 0 [expr {[llength $g] / 2 - 1}]]
+    lappend other [lrange $g [expr {[llength $g] / 2}] end]
+  }
+  set right {}
+  set left {}
+  set i 0
+  while {[llength [concat {*}$side]]} {
+    foreach k [lreverse [lsearch -all $side *]] {
+      if {[llength [lindex $side $k]]} {
+        lappend right [lindex $side $k 0]
+        lset side $k [lrange [lindex $side $k] 1 end]
+        lappend left [lindex $other $k 0]
+        lset other $k [lrange [lindex $other $k] 1 end]
+      }
+    }
+  }
+  concat [lreverse $left] $middle $right
+}
+
 proc main {} {
   global root
   load vga_amp
@@ -50,9 +79,8 @@ proc main {} {
   }
   # the right one of each twin on the axis is the mirror image of the left one
   foreach u {XMNSINK2 XMNCAS2 XMPCAS2 XMPTOP2} { draw::mirror $u }
-  # Miller units: 4C, 2C and C interleaved about the middle, C2 C1 C2 C0 C2 C1 C2
-  lassign $mims(XCC2) a b c d
-  lassign $mims(XCC1) e f
+  # Miller units of the switched branches interleaved about the middle: C2 C1 C2 C0 C2 C1 C2
+  set array [centroid [list $mims(XCC0) $mims(XCC1) $mims(XCC2)]]
 
   # rows from the bottom: sinks with their degeneration and the bias sinks, the output nfet with
   # the class-AB nfets beside it; the nfet cascodes; the input pair with the output pfets and the
@@ -69,7 +97,7 @@ proc main {} {
     [list {XMPC2B XMNC2B XMPC2ON XMNC2ON XMPC1B XMNC1B XMNOFFBN XMNOFFCN} {} {XRCP}] \
     [list {XMPC1ON XMNC1ON XMPC0B XMNC0B XMPC0ON XMNC0ON XMNOFFAB XMNOFFNS} {} {XRABP}] \
     [list {XCCFIXED} {} {XRZFIXED XMSW0 XRZ0 XMSW1 XRZ1 XMSW2 XRZ2}] \
-    [list {} [list $a $e $b XCC0 $c $f $d] {}] \
+    [list {} $array {}] \
   ]
   draw::layout
 
@@ -90,8 +118,9 @@ proc main {} {
       label $port FreeSans 0.2um 0 0 0 c metal3
     } else {
       # a port that no device uses: a metal3 piece of its own below the bottom channel
-      rect metal3 0 -300 100 -200
-      box 0 -300 100 -200
+      set x [expr {200 * [lsearch $draw::ports $port]}]
+      rect metal3 $x -300 [expr {$x + 100}] -200
+      box $x -300 [expr {$x + 100}] -200
       label $port FreeSans 0.2um 0 0 0 c metal3
     }
     port make
