@@ -383,7 +383,7 @@ proc draw::turn {r} {
 
 # the units of a MIM capacitor: MF equal cells of W by L; the top plate (first node, metal4) and the
 # bottom plate (metal3, brought to metal4 at its right edge) each go down on metal4 to a stack
-# 1.6 um below the capacitor's metal3
+# 1.7 um below the capacitor's metal3, clear of the 1.34 um that other metal3 keeps from it
 proc draw::mim {name} {
   variable units
   variable placed
@@ -396,7 +396,7 @@ proc draw::mim {name} {
   set plate [lindex [touching $cell {metal4 mimcapcontact} {mimcapcontact}] 0]
   set strip [lindex [touching $cell {metal4 via3} {via3}] 0]
   set m3 [hull [cellrects $cell metal3]]
-  set sy [expr {[lindex $m3 1] - 320}]
+  set sy [expr {[lindex $m3 1] - 340}]
   lassign $plate x1 y1 x2 y2
   set tx [expr {($x1 + $x2) / 2}]
   set straps [list metal4 [list [expr {$tx - 40}] [expr {$sy - 40}] [expr {$tx + 40}] [expr {$y1 + 20}]]]
@@ -420,8 +420,8 @@ proc draw::mim {name} {
 # ---------------------------------------------------------------- rows
 
 # A row is three lists of units left to right: the middle one centred on x = 0, or the whole row
-# where the middle one is empty. Rows are stacked
-# from the bottom with a channel below each and one above the last.
+# where the middle one is empty. Rows are stacked from the bottom with a channel below each and one
+# above the last. Down pins go to the channel below their row, up pins to the one above.
 proc draw::rows {list} {
   variable rowlist $list
 }
@@ -466,7 +466,6 @@ proc draw::layout {} {
     set w [expr {-$gap}]
     foreach u $middle { incr w [expr {[width $u] + $gap}] }
     set x [expr {-$w / 2}]
-    set xs {}
     foreach u $middle {
       lassign [dict get $units($u) bbox] x1
       set at($u) [list [expr {$x - $x1}] 0 $r]
@@ -488,14 +487,9 @@ proc draw::layout {} {
   }
   set nrows $r
   # pins of each channel: channel r lies below row r, channel nrows above the last row
-  set xmin 1e9
-  set xmax -1e9
   array unset chan
   foreach u [array names at] {
     lassign $at($u) ux - r
-    lassign [dict get $units($u) bbox] x1 - x2
-    set xmin [expr {min($xmin, $ux + $x1)}]
-    set xmax [expr {max($xmax, $ux + $x2)}]
     foreach p [dict get $units($u) pins] {
       lassign $p net dir kind px py
       set c [expr {$dir eq "down" ? $r : $r + 1}]
