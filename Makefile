@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAF_CELLS:%=build/sch/%.spice)
 
-.PHONY: all netlists clean test channel layout crossings mismatch
+.PHONY: all netlists clean test channel layout layout_picture crossings mismatch
 
 all: netlists design/comp_map.spice
 
@@ -36,6 +36,12 @@ layout: all
 	  || { tail -20 build/vga_amp_layout.log; exit 1; }
 	@test -s build/mag/vga_amp.mag || { echo "layout of vga_amp not written"; exit 1; }
 	@grep '^row\|^channel\|^spine\|^area' build/vga_amp_layout.log
+
+# The picture of the drawn op-amp in doc/, from its GDS (layout/picture.tcl: Magic flattens the
+# cell, gnuplot fills its layers).
+layout_picture: layout
+	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
+	tclsh layout/picture.tcl vga_amp build/gds/vga_amp.gds doc/vga_amp_layout.png
 
 # The channel at typical: pulses at five gain codes, their amplitudes and a plot.
 channel: all
