@@ -6,7 +6,7 @@ set charges {}
 set amplitudes {}
 set baselines {}
 foreach step [measure::range 0 9] {
-    set p [measure::pulse_file [file join $env(SIGNOFF_DIR) linearity_$step.txt] v(out) 3e-6]
+    set p [measure::pulse_file [file join $env(SIGNOFF_DIR) linearity_$step.txt] v(out) 0.2e-6]
     lappend charges [expr {0.02e-12 + $step * 0.38e-12 / 9}]
     lappend amplitudes [dict get $p amplitude]
     lappend baselines [dict get $p baseline]

@@ -1,7 +1,7 @@
 # Post-script of the pulse bench: risetime, overshoot, gain error and baseline over the gain codes.
 source [file join [file dirname [info script]] measure.tcl]
 
-set arrival 3e-6
+set arrival 0.2e-6
 set dir $env(SIGNOFF_DIR)
 
 foreach code [measure::range 0 31] {
