@@ -93,7 +93,7 @@ C {devices/lab_pin.sym} -20 440 0 0 {name=l50 lab=VBP_AB}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l51 lab=VBP_AB}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l52 lab=VDDA}
 T {matches MPFLOAT} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 440 0 0 {name=MPABEN W=4 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 440 0 0 {name=MPABEN W=12 L=0.35 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 340 410 0 1 {name=l53 lab=VDDA}
 C {devices/lab_pin.sym} 300 440 0 0 {name=l54 lab=EN_B}
 C {devices/lab_pin.sym} 340 470 0 1 {name=l55 lab=AB_SOURCE}
@@ -105,13 +105,13 @@ C {devices/lab_pin.sym} 620 440 0 0 {name=l58 lab=PS1}
 C {devices/lab_pin.sym} 660 470 0 1 {name=l59 lab=PS1}
 C {devices/lab_pin.sym} 660 440 0 1 {name=l60 lab=VDDA}
 T {sets the idle current with MNAB1} 680 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 440 0 0 {name=MPINP W=80 L=0.5 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 440 0 0 {name=MPINP W=480 L=0.75 nf=24 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 980 410 0 1 {name=l61 lab=TAIL}
 C {devices/lab_pin.sym} 940 440 0 0 {name=l62 lab=INP}
 C {devices/lab_pin.sym} 980 470 0 1 {name=l63 lab=F2}
 C {devices/lab_pin.sym} 980 440 0 1 {name=l64 lab=TAIL}
-T {lvt pair for 0.48 V in: 100 uA a side, gm 1.07 mS} 1000 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 440 0 0 {name=MPINN W=80 L=0.5 nf=8 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt for 0.48 V in; 360 um2 for 0.81 mV 1 sigma (10.89 mV um); W/L 640 for gm 1.3 to 1.6 mS at 100 uA; nf 24 halves ABBA} 1000 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 440 0 0 {name=MPINN W=480 L=0.75 nf=24 model=pfet_01v8_lvt spiceprefix=X}
 T {as MPINP: matched pair} 1320 480 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1300 410 0 1 {name=l65 lab=TAIL}
 C {devices/lab_pin.sym} 1260 440 0 0 {name=l66 lab=INN}
@@ -183,12 +183,12 @@ C {devices/lab_pin.sym} 980 850 0 1 {name=l109 lab=A}
 C {devices/lab_pin.sym} 940 880 0 0 {name=l110 lab=VBN_AB}
 C {devices/lab_pin.sym} 980 910 0 1 {name=l111 lab=B}
 C {devices/lab_pin.sym} 980 880 0 1 {name=l112 lab=VSSA}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 880 0 0 {name=MPOUTEN W=100 L=0.35 nf=10 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 880 0 0 {name=MPOUTEN W=300 L=0.35 nf=30 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 850 0 1 {name=l113 lab=VDDA}
 C {devices/lab_pin.sym} 1260 880 0 0 {name=l114 lab=EN_B}
 C {devices/lab_pin.sym} 1300 910 0 1 {name=l115 lab=OUT_SOURCE}
 C {devices/lab_pin.sym} 1300 880 0 1 {name=l116 lab=VDDA}
-T {power-down switch, 73 ohm: lvt MPOUT leaks 1.3 uA at ff_hot} 1320 920 0 0 0.2 0.2 {}
+T {power-down switch, 23 ohm: 6 mV of MPOUT's 0.1 V at the top; lvt MPOUT leaks 1.3 uA at ff_hot} 1320 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 880 0 0 {name=MPOUT W=80 L=0.5 nf=8 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 850 0 1 {name=l117 lab=OUT_SOURCE}
 C {devices/lab_pin.sym} 1580 880 0 0 {name=l118 lab=A}

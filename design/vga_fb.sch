@@ -233,3 +233,36 @@ C {devices/lab_pin.sym} 20 1320 0 1 {name=l141 lab=VSSA}
 C {devices/code_shown.sym} -400 190 0 0 {name=parameters only_toplevel=false value=".param rf_ohms=20e3 rf_uplift=1.04 leg_ratio=7.75 switch_share=0.0149
 .param head_ohms=277.6 ohms_per_um=230.31"}
 T {rf_uplift takes up the ballistic deficit of the 1 us decay, about 3% at tt; R = head + sheet L at W 1.41, tt} -400 270 0 0 0.2 0.2 {}
+T {Compensated divider: every branch has R C = 40 ns (Rf with CLEAD and CLEADT, the fixed leg with CFIXED and the FB node's own 0.45 pF of pair gate and wiring, each leg with its CLEGk), so the ratio is the same at every frequency and code and the pair's gate puts no pole on FB. Units of 11.21 um square (0.258 pF with the kit's 0.15 um edge) keep the leg ratios; CLEADT follows rf_uplift.} -400 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1540 0 0 {name=CLEAD W=11.21 L=11.21 MF=7 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1510 0 1 {name=l200 lab=FB}
+C {devices/lab_pin.sym} 0 1570 0 1 {name=l201 lab=OUT}
+T {lead: 7 units of 0.258 pF and CLEADT, Rf Clead = 40 ns as every leg} 40 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1540 0 0 {name=CLEADT W=7.49 L=7.49 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1510 0 1 {name=l202 lab=FB}
+C {devices/lab_pin.sym} 320 1570 0 1 {name=l203 lab=OUT}
+T {0.452 unit: Clead = 40 ns / (1.04 x 20 kohm) = 1.923 pF} 360 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1540 0 0 {name=CFIXED W=11.21 L=11.21 MF=6 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 640 1510 0 1 {name=l204 lab=FB}
+C {devices/lab_pin.sym} 640 1570 0 1 {name=l205 lab=VBASE_VGA}
+T {6 units: 2.0 pF for 40 ns on the fixed leg, less the 0.45 pF that FB carries itself} 680 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1540 0 0 {name=CLEG0 W=11.21 L=11.21 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 960 1510 0 1 {name=l206 lab=FB}
+C {devices/lab_pin.sym} 960 1570 0 1 {name=l207 lab=LEG0}
+T {unit 0.258 pF = 40 ns / 155 kohm; top plate on FB} 1000 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 1540 0 0 {name=CLEG1 W=11.21 L=11.21 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 1510 0 1 {name=l208 lab=FB}
+C {devices/lab_pin.sym} 1280 1570 0 1 {name=l209 lab=LEG1}
+T {2 units across leg 1; its switch takes it in and out} 1320 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 1540 0 0 {name=CLEG2 W=11.21 L=11.21 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1510 0 1 {name=l210 lab=FB}
+C {devices/lab_pin.sym} 1600 1570 0 1 {name=l211 lab=LEG2}
+T {4 units across leg 2; its switch takes it in and out} 1640 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=CLEG3 W=11.21 L=11.21 MF=8 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1730 0 1 {name=l212 lab=FB}
+C {devices/lab_pin.sym} 0 1790 0 1 {name=l213 lab=LEG3}
+T {8 units across leg 3; its switch takes it in and out} 40 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 1760 0 0 {name=CLEG4 W=11.21 L=11.21 MF=16 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1730 0 1 {name=l214 lab=FB}
+C {devices/lab_pin.sym} 320 1790 0 1 {name=l215 lab=LEG4}
+T {16 units across leg 4; its switch takes it in and out} 360 1800 0 0 0.2 0.2 {}
