@@ -5,8 +5,9 @@ Xamp VDDA VSSA EN_A IB VINT FB OUT C2 C1 C0 VBASE_VGA vga_amp
 Xfeedback VDDA VSSA OUT FB VBASE_VGA G4 G3 G2 G1 G0 CLAMP vga_fb
 
 * wire loads
-* FB: amplifier gate to Rf and the six legs, 80 um of met2 across the resistor array
+* FB: amplifier gate to Rf, the six legs and the top plates of the divider's MIM units, which sit
+* beside the resistor array: 80 um of met2. The fixed leg's capacitor absorbs it with the pair's gate.
 Cwire_fb FB VSSA 10f
-* OUT: output devices to Rf and the clamp, 80 um of 2 um met3
+* OUT: output devices to Rf, the lead capacitor's bottom plates and the clamp, 80 um of 2 um met3
 Cwire_out OUT VSSA 15f
 .ends vga
