@@ -32,3 +32,22 @@ Each failure met while designing the channel, with its cause and its fix. Figure
 - **The shift source's noise was multiplied.** Its current noise enters the load node through (1 + gds R) of the shift resistor: 4.8 uA into 65 kohm made it about six times the device's own. 19.8 uA into 16 kohm is near the optimum.
 - **A long shift source ran short.** A 20/8 device gave 3.3 uA for 4.8 uA, and the offset was -2 to -5 mV. It is now two mirror units of the mirror's own length.
 - **A noise filter on the mirror gates held up wake-up at ff_hot.** 40 kohm and 10 pF on int_amp's mirror gates had to be discharged by the 10 uA reference alone, so at ff_hot the tail started only after 1 us and VBASE_INT and VBASE_VGA were still moving when RST was released (wakeup, ff_hot: the biases had not settled by 2.3 us). Without the filter the channel's output noise at tt rises by 1% (0.884 to 0.893 mV) and the biases settle 1.33 us after EN at ff_hot, so the filter was removed.
+- **The top of the swing lost its open-loop gain at ff_hot_low.** The vga_amp bench, with OUT held at VDDA - 0.1 V and sourcing the feedback network's 66.5 uA peak, gave 58.1 dB at ff_hot and 58.9 dB at ff_hot_low against 60 (schematic). The 100/0.35 series enable pfet dropped about 73 ohm in the output pfet's source. It became 300/0.35 (about 23 ohm), its class-AB twin 12 um to keep the 1/25 ratio, and the pair's larger gm raised the first stage's gain: 62.9 dB at ff_hot, 63.7 dB at ff_hot_low (schematic), 63.0 and 63.8 dB extracted.
+- **A wider output pfet did not restore the top gain.** At 120 to 160 um, DIBL raised its idle and the class-AB minimum current, so it still sat in triode, and node A rose at the bottom of the swing until the top cascode left saturation: the bottom gain fell to 58.6 dB. The output pfet stays 80/0.5.
+- **Lowering the class-AB minimum current cost gain.** A 3 um floating nfet with a 39 um floating pfet cut the output nfet's minimum from 190 to 79 uA, but the floating pfet then stayed on at the top and tied A to B, whose cascode was at the edge of saturation: 49 dB. Reverted.
+- **The offset-sized pair pulled the FB pole below crossover.** 480/0.75 lvt devices put their gate on FB, and without compensation of the divider the margin at code 0 fell to 48 deg (hand loop, tt), as the design review predicted. The divider is now compensated: a lead capacitor across Rf and a capacitor across each leg, every branch at R C = 40 ns, switched with its leg. The margin is 75 to 86 deg at every code, hold level and corner (stability, schematic).
+- **FB's own capacitance was underestimated.** Taking the tail as carrying the pair's gate charge left about 0.12 pF on FB, and the closed-loop response had a 3.7% hump near 3 MHz at code 0. The real figure is 0.45 pF, which the fixed leg's 6 units absorb.
+- **The offset budget is still missed.** The VGA's offset is 1.0 mV sigma (vga_amp, tt, 30 samples, schematic), 3.0 mV 3-sigma against 2.44 mV: the pair gives 0.73 mV, the top mirror 0.59 mV, the folding sinks 0.23 mV. A 144/1.5 mirror would give about 0.86 mV but cost about 7 deg of margin. It stands in `signoff/pending` as a budget; the nonlinearity with mismatch is met.
+
+## vga_amp layout
+
+- **Same-net stubs closer than the metal2 spacing.** A pfet's body bar sat next to its first source strip, each stub with its own via2. The gap is filled and one via2 drawn.
+- **The fixed MIM within 1.34 um of a metal3 track.** The capacitor's box ended at its plate; it now keeps 1.4 um of clearance.
+- **Metal1 spacing on short multi-finger devices.** Below L = 0.35 the generator alternates gate pads above and below, and the joining rail sat too close to the strips' vias. The rail moved out and the gate via sits on it.
+- **An earlier run's cell was read back into a new run.** The script now clears build/mag first.
+- **Folded resistors extracted off their length.** The generator's folded res_high_po extracted 1 to 8% off its nominal length, so LVS would not match; the long resistors lie straight in rows.
+
+## Benches
+
+- **The extracted op-amp made CI too slow.** Magic extracts each finger as its own device, so the drawn vga_amp has 223 MOSFETs against about 60 in its schematic, and a linearity run took about 400 s against 120 s (pulse about 1300 s). Each pulse had simulated the whole 2.2 us wake-up before it. pulse, gain and linearity now start from the settled channel's operating point with RST and CLAMP released, and simulate 0.55 us a pulse; the wake-up stays with the wakeup bench. The code-31 gain at tt moved from 3.0025 to 3.0024 mV/fC on the same netlist.
+- **Hand runs drew a different mismatch.** A deck run by hand without signoff's ngspice start-up file gives another draw for the same seed (0.2631 V against 0.2323 V of baseline, seed 1 at tt). Repeat a sample with SPICE_USERINIT_DIR pointing at the run's spice/ folder.
