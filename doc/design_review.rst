@@ -157,9 +157,10 @@ and 20. No limit was eased.
        and the eight mismatch seeds reached only about 1.5 sigma on the side that costs
        headroom. With +7.3 mV forced at ss_cold the nonlinearity went from 0.068 to 0.257%.
      - high
-     - The pair is sized for the offset budget, after the feedback network (finding 19), and
-       the baseline is summed again from the offsets of all three amplifiers. linearity prints
-       the baseline and the peak.
+     - The pair is 480/0.75 (360 um2 a device), sized after the feedback network (finding
+       19). linearity prints the baseline and the peak. The VGA's offset is 3.0 mV 3-sigma
+       against the 2.44 mV budget and the baseline about 27 mV against 20 mV; both stand in the
+       pending list as budgets, while the nonlinearity with mismatch is met.
      - nonlinearity_mismatch with 30 samples at ss_cold and ff_hot_low; ``make mismatch``
        (50 samples, mean, sigma and worst of INL, baseline and code-31 gain)
    * - 17
@@ -187,8 +188,9 @@ and 20. No limit was eased.
        code 0 that is a pole near 13 MHz, below the VGA loop's 20 MHz crossover, and the
        margin would fall from 74 deg to 35 to 45 deg.
      - high
-     - The feedback network is chosen before the pair is sized (see the VGA's section of
-       the failures record for the network that was chosen).
+     - The feedback network was chosen first: a compensated divider, a lead MIM capacitor
+       across Rf and one across each leg, every branch at R C = 40 ns and switched with its
+       leg, the fixed leg's absorbing FB's 0.45 pF. Then the pair became 480/0.75 (360 um2).
      - stability at every code and corner; pulse (risetime and overshoot at every code);
        nonlinearity_mismatch
    * - 20
