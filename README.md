@@ -21,49 +21,63 @@ Ansvelo is a power-gated charge channel for photomultiplier and SiPM readout chi
 | int_amp | `design/int_amp.sch` | two-stage Miller op-amp, pfet_01v8_lvt input pair |
 | int_fb | `design/int_fb.sch` | 2 pF MIM, triode decay nfet, reset nfet with 50 kohm |
 | vga_amp | `design/vga_amp.sch` | op-amp with class-AB output and 3-bit switched nulling-resistor Miller compensation |
-| vga_fb | `design/vga_fb.sch` | Rf, fixed leg, five switched legs, output clamp |
+| vga_fb | `design/vga_fb.sch` | Rf, fixed leg, five switched legs, a compensated divider (a lead MIM capacitor across Rf and one across each leg, every branch at R C = 40 ns), output clamp |
 | integrator, vga, ansvelo_core | `design/*.spice` | the levels above, with estimated wire loads |
+| vga_amp layout | `layout/vga_amp.tcl`, `layout/draw.tcl` | Magic script: the kit's generated devices placed in rows and wired from their own terminals, sizes read from the netlist |
 
 The gain-to-compensation map is `design/comp_map.tsv`; `design/comp_map.tcl` writes `design/comp_map.spice` from it. The ports of every cell are in the subcircuit lines of the netlists that `make` writes to `build/sch/`.
 
 ## Results
 
-Every figure below is from the schematic (the xschem leaf cells with the hand-written levels and their estimated wire loads, no layout), simulated in ngspice by `signoff run signoff/ansvelo.toml` at the three corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, low res and cap) and ff_hot (ff, 1.89 V, 85 C, high res and cap). The worst corner is named; the mismatch row has 8 fixed-seed samples.
+The figures below come from one `signoff run signoff/ansvelo.toml` on the repaired VGA (compensated divider, 480/0.75 input pair, 300 um series enable pfet), at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, low res and cap), ff_hot (ff, 1.89 V, 85 C, high res and cap) and ff_hot_low (ff, 1.71 V, 85 C, low res and cap). In every row the VGA op-amp is its **extracted layout** (Magic, capacitance only, from `layout/vga_amp.tcl`), and the other leaf cells are their **schematics** with the estimated wire loads of the levels; signoff labels such mixed rows "schematic". The mismatch row has 30 fixed-seed samples at ss_cold and ff_hot_low.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Gain error over all 32 codes, 0.2 pC | at most 5% (tt) | 0.78% | | | pulse |
-| Charge gain, code 31 | 2.4 to 3.6 mV/fC | 3.01 | 3.41 | 2.67 | gain |
-| Output noise, code 31, 10 kHz to 50 MHz | at most 2.0 mV | 0.89 | 0.91 | 0.91 | noise |
-| Risetime 10 to 90%, 0.2 pC, worst code | at most 40 ns | 20.3 | 17.4 | 24.6 | pulse |
-| Overshoot, worst code | at most 5% | 0 | 0 | 0.25% | pulse |
-| Nonlinearity, 0.02 to 0.4 pC, code 31 | at most 0.5% FS | 0.025% | 0.068% | 0.033% | linearity |
-| Nonlinearity with mismatch, worst of 8 | at most 0.5% FS | | 0.12% | | linearity |
-| Wake-up error, 0.2 pC 3 us after enable | at most 1% | 0.027% | 0.020% | 0.047% | wakeup |
-| Power-down current, reference off | at most 2 uA (ff_hot) | | | 0.35 uA | pdcurrent |
-| Active power, enabled and idle | at most 6.0 mW (tt) | 3.44 mW | | | power |
-| Least loop phase margin | at least 50 deg | 61.0 | 60.3 | 62.3 | stability |
-| Risetime ratio over codes (stretch) | at most 1.3 | 1.17 | 1.15 | 1.19 | pulse |
+| Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | Bench |
+|---|---|---|---|---|---|---|
+| Gain error over all 32 codes, 0.2 pC | at most 5% (tt) | 2.37% | | | | pulse |
+| Charge gain, code 31 | 2.4 to 3.6 mV/fC | 2.97 | 3.37 | 2.64 | 3.37 | gain |
+| Output noise, code 31, 10 kHz to 50 MHz | at most 2.0 mV | 0.85 | 0.86 | 0.88 | 1.14 | noise |
+| Risetime 10 to 90%, 0.2 pC, worst code | at most 40 ns | 21.2 | 18.7 | 24.6 | 21.2 | pulse |
+| Overshoot, worst code | at most 5% | 0 | 0 | 0 | 0 | pulse |
+| Nonlinearity, 0.02 to 0.4 pC, code 31 | at most 0.5% FS | 0.022% | 0.030% | 0.017% | 0.105% | linearity |
+| Nonlinearity with mismatch, worst of 30 | at most 0.5% FS | | 0.037% | | 0.138% | linearity |
+| Wake-up error, 0.2 pC 3 us after enable | at most 1% | 0.028% | 0.020% | 0.048% | 0.032% | wakeup |
+| Power-down current, reference off | at most 2 uA (ff_hot) | | | 0.35 uA | | pdcurrent |
+| Active power, enabled and idle | at most 6.0 mW (tt) | 3.45 mW | | | | power |
+| Least loop phase margin | at least 50 deg | 61.7 | 61.0 | 63.1 | 65.1 | stability |
+| Risetime ratio over codes (stretch) | at most 1.3 | 1.20 | 1.18 | 1.22 | 1.19 | pulse |
 
-The least phase margin is the VBASE_VGA buffer's in every corner. The integrator's loop has 76 to 78 deg (75 to 76 deg in reset), and the VGA's at least 74 deg over all 32 codes with OUT at rest, at 0.9 V and at 1.3 V. VBASE_VGA stays within 38 ohm from 10 Hz to 20 MHz at the legs' end, and the biases settle within 1.34 us of enable (ff_hot), 0.9 us before RST is released. In the noise run the integrator's input pair gives 30 to 38% of the output noise power, and no other device more than 6.4%. The active power has no clock yet: the sequencer that would run it is not built.
+The least phase margin is the VBASE_VGA buffer's in every corner. The integrator's loop has 75 to 77 deg (72 to 75 deg in reset), and the VGA's at least 73.7 deg over all 32 codes with OUT at rest, at 0.9 V, at 1.3 V and at VDDA - 0.15 V (76.7 deg there at ff_hot_low). VBASE_VGA stays within 38 ohm from 10 Hz to 20 MHz at tt, ss_cold and ff_hot, but reaches 49.6 ohm near 8 MHz at ff_hot_low against the plan's 40 ohm; the gain error that it feeds is met, and the figure stands in `signoff/pending` as a budget. In the mismatch samples the output baseline at code 31 has a mean of 0.2355 V and a sigma of 9.5 mV at both corners (0.211 to 0.251 V), about 28 mV 3-sigma against the plan's 20 mV, also a budget in `signoff/pending`; the highest full-scale peak is 1.602 V (ss_cold), and the nonlinearity stays within 0.14%. Before the repair, ff_hot_low gave 0.252% of nonlinearity nominally and 0.385% in the worst of 30 samples (the same run on the schematic). The active power has no clock yet: the sequencer that would run it is not built.
 
-The figures of the model, the sequencer and the layout are not measured yet; those rows stand in `signoff/pending` with the parts that are still to be built.
+The drawn op-amp has its own configuration, `signoff/vga_amp.toml` (kind analog): DRC clean in KLayout and Magic, LVS matching (75 devices and 11 ports; the dummy fingers at the pair's ends, every terminal on TAIL, drop out), 26723 um2 against the plan's 30000, and an open-loop gain of at least 63.0 dB (ff_hot) against 60 dB at the four corners on the extraction (68.5, 72.4, 63.0 and 63.8 dB at tt, ss_cold, ff_hot and ff_hot_low), with OUT held at 0.15 V and at VDDA - 0.1 V while sourcing the feedback network's 66.5 uA peak. LVS compares the resistors' expression-valued lengths: a nulling resistor drawn 3% short fails it. Its planted fault, the input pair's drains swapped in the layout script, fails LVS.
+
+![vga_amp as drawn](doc/vga_amp_layout.png)
+
+The picture is made from the GDS by `make layout_picture`: the input pair in ABBA with dummy fingers at its ends in the middle, the sinks, cascodes and top mirrors mirrored about its axis, the output devices below, and the Miller units as one row of equal 13.86 um MIM squares at the top with their nulling resistors and switches below them.
+
+The crossings of process, supply, temperature and passives that the CI corners leave out, and a 50-sample mismatch run, are recorded in `doc/verification.md` (`make crossings`, `make mismatch`).
+
+The figures of the model and the sequencer are not measured yet; those rows stand in `signoff/pending` with the parts that are still to be built.
 
 ![OUT for 0.2 pC at codes 0 to 31](doc/channel_pulses.png)
 
-The plot is from `make channel` (showcase bench, schematic, tt): 201, 304, 409, 514 and 601 mV at codes 0, 8, 16, 24 and 31, with risetimes of 17 to 20 ns.
+The plot is from `make channel` (showcase bench, tt) on the schematic before the VGA's repair and layout: 201, 304, 409, 514 and 601 mV at codes 0, 8, 16, 24 and 31, with risetimes of 17 to 20 ns.
 
 ## Commands
 
 On a fresh machine with the SKY130 kit under `PDK_ROOT`:
 
 ```
-make channel     # the channel at typical: 0.2 pC at codes 0, 8, 16, 24 and 31, amplitudes and build/channel.png
-make test        # tests of the benches' measurement code
+make               # netlists of the leaf cells and the compensation map
+make layout        # vga_amp drawn by layout/vga_amp.tcl: build/mag/vga_amp.mag and build/gds/vga_amp.gds
+make test          # tests of the benches' measurement code and the verification reports
+make channel       # the channel at typical: 0.2 pC at codes 0, 8, 16, 24 and 31, amplitudes and build/channel.png
+make layout_picture  # doc/vga_amp_layout.png from the GDS
+make crossings     # each block's shortest bench and pulse at the five crossings outside CI (about 20 min on 3 cores)
+make mismatch      # 50 mismatch samples of linearity (ss_cold, ff_hot_low) and gain (tt): mean, sigma, worst
 ```
 
-`.ci/run` builds everything, runs the tests and then `signoff run signoff/ansvelo.toml`, which simulates every bench at the three corners of the locked limits (tt; ss, 1.71 V, -20 C with low passives; ff, 1.89 V, 85 C with high passives).
+`.ci/run` builds everything, draws the layout, runs the tests and then `signoff run` on every configuration in `signoff/`: `signoff/ansvelo.toml` (every locked row at the four corners, the channel with the extracted vga_amp, and the planted faults comp_code_complement and decay_length_tenth) and `signoff/vga_amp.toml` (DRC, LVS, extraction, the open-loop gain row, the area and the planted fault input_pair_swap).
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, with xschem, ngspice and the SKY130 kit under `PDK_ROOT`; `make channel` installs gnuplot for its plot. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything still failing stands in `signoff/pending`, which lists every row that is not met yet with its best figure, and every part of the specification that is not built yet.
+The project needs `signoff`, the sign-off command installed on this machine, with xschem, ngspice, Magic, Netgen, KLayout and the SKY130 kit under `PDK_ROOT`; `make channel` and `make layout_picture` install gnuplot for their plots. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything still failing stands in `signoff/pending`, which lists every row that is not met yet with its best figure, and every part of the specification that is not built yet.
