@@ -66,17 +66,24 @@ The other recorded figures are in build/verify/crossings.md. In brief, the integ
 
 ## Mismatch
 
-A trial of `make mismatch SAMPLES=3` ran on the schematic before the VGA's input pair and feedback network are resized (findings 16 and 19 of the design review). It took 223 s on two cores for 9 simulations. It is a trial of the pre-repair schematic and not the record, and three samples give only a rough sigma. The record is the 50-sample run on the repaired design.
+`make mismatch VERIFY_JOBS=4` (50 fixed-seed samples, the repaired VGA with its extracted layout) took 2752 s, four simulations at a time, while a clean-clone CI run shared the machine. Sigma is the sample standard deviation.
 
 | Run | Corner | Figure | Limit | Count | Mean | Sigma | Worst sample | Met |
 |---|---|---|---|---|---|---|---|---|
-| linearity | ss_cold | nonlinearity (% FS) | at most 0.5 | 3 | 0.0411 | 0.0057 | 1: 0.0446 | yes |
-| linearity | ff_hot_low | nonlinearity (% FS) | at most 0.5 | 3 | 0.1719 | 0.0160 | 1: 0.1865 | yes |
-| linearity | ss_cold | output baseline (V) | none (rest 0.2375) | 3 | 0.2203 | 0.0018 | 1: 0.2190 | recorded |
-| linearity | ff_hot_low | output baseline (V) | none (rest 0.2375) | 3 | 0.2208 | 0.00004 | 2: 0.2208 | recorded |
-| gain | tt | charge gain, code 31 (mV/fC) | 2.4 to 3.6 | 3 | 3.004 | 0.0062 | 1: 3.012 | yes |
-| gain | tt | output baseline (V) | none (rest 0.25) | 3 | 0.2330 | 0.0009 | 1: 0.2323 | recorded |
+| linearity | ss_cold | nonlinearity (% FS) | at most 0.5 | 50 | 0.0310 | 0.0035 | 36: 0.0429 | yes |
+| linearity | ff_hot_low | nonlinearity (% FS) | at most 0.5 | 50 | 0.1036 | 0.0207 | 36: 0.1566 | yes |
+| linearity | ss_cold | output baseline (V) | budget 20 mV 3-sigma about 0.2375 | 50 | 0.2358 | 0.0088 | 6: 0.2126 | no: 26.4 mV 3-sigma |
+| linearity | ff_hot_low | output baseline (V) | budget 20 mV 3-sigma about 0.2375 | 50 | 0.2358 | 0.0091 | 6: 0.2113 | no: 27.3 mV 3-sigma |
+| gain | tt | charge gain, code 31 (mV/fC) | 2.4 to 3.6 | 50 | 2.9752 | 0.0032 | 31: 2.9672 | yes |
+| gain | tt | output baseline (V) | budget 20 mV 3-sigma about 0.25 | 50 | 0.2484 | 0.0090 | 6: 0.2245 | no: 27.0 mV 3-sigma |
 
-Every sample meets its limit. The baselines need a closer look before the record. In every sample at every corner the output rests about 17 mV below the level that the same bench gives without mismatch (gain at tt: 0.2504 V without mismatch, 0.2323 to 0.2340 V with it; gain at ff_hot_low: 0.2380 V, and 0.2208 V in each of three seeds within 0.1 mV). The spread is far smaller than the 20 mV 3-sigma budget expects, and at ff_hot_low it is almost nil. In those runs the VGA's inputs stand 1 to 5 mV apart, always with VINT above FB, so the loop is not holding OUT at rest. OUT seems held by something other than the loop once the kit's mismatch models are on. A baseline that does not move with the seed would also hide the headroom that finding 16 is about, so this is worth settling before the 50-sample record is taken.
+Every sample meets every limit of the specification. The full-scale peak reaches at most 1.602 V (ss_cold) and 1.597 V (ff_hot_low), 108 and 113 mV below VDDA. The baseline misses the plan's 20 mV 3-sigma budget by about a third, and that budget stands in `signoff/pending`. Summed from the offsets, the baseline at code 31 is OUT = VBASE_INT + G (Vos_int + Vos_vga) + (G - 1) Vos_buf with G = 6.2:
+- the integrator's 800/1 lvt pair, from the kit's 10.89 mV um: 1.41 x 10.89 / sqrt(800) = 0.54 mV sigma, or 3.4 mV at OUT;
+- the VGA, measured by the vga_amp bench with 30 samples at tt: 1.0 mV sigma (0.73 mV of it from the pair, 0.59 mV from the top mirror), or 6.2 mV at OUT;
+- the VBASE_VGA buffer, 1.97 mV 3-sigma from its own 30 samples: 0.66 mV sigma, or 3.4 mV at OUT.
 
-Note that a deck run by hand without signoff's ngspice start-up file (which sets `ngbehavior=hsa`) gives other mismatch draws for the same seed (OUT at rest 0.2631 V against 0.2323 V for seed 1 at tt). To repeat one sample, set `SPICE_USERINIT_DIR` to the run's `spice/` folder.
+The sum is 7.8 mV sigma against the 8.8 to 9.1 mV measured. The rest comes from mismatch that the sum leaves out, such as the VBASE_INT divider and the mirrors. Before the repair the same baseline was spread by the 80/0.5 pair, and the worst of 30 samples at ff_hot_low reached 0.385% of nonlinearity (signoff run, schematic); the worst of 50 is now 0.157%.
+
+The 30-sample row of CI, whose seeds are the first 30 of these, gave the same worst figures: 0.037% at ss_cold and 0.138% at ff_hot_low (`signoff run signoff/ansvelo.toml`).
+
+A first trial with three samples had suggested that the baseline did not move with the seed. The three first seeds happen to sit within 0.1 mV of one another at ff_hot_low (0.2208 V). The 50 samples move from 0.211 to 0.251 V, so the loop does hold OUT; the trial had read too much into three draws.
