@@ -714,36 +714,41 @@ proc draw::byleft {lo a b} {
 
 proc rect {layer x1 y1 x2 y2} { box $x1 $y1 $x2 $y2; paint $layer }
 
+# a rectangle of half-width hx and half-height hy centred on cx cy
+proc centred {layer cx cy hx hy} {
+  rect $layer [expr {$cx - $hx}] [expr {$cy - $hy}] [expr {$cx + $hx}] [expr {$cy + $hy}]
+}
+
 # via1 on a vertical metal1 strip: both metals 0.03 um past the contact above and below
 proc via1v {cx cy} {
-  rect metal1 [expr {$cx - 26}] [expr {$cy - 32}] [expr {$cx + 26}] [expr {$cy + 32}]
-  rect metal2 [expr {$cx - 26}] [expr {$cy - 32}] [expr {$cx + 26}] [expr {$cy + 32}]
-  rect via1 [expr {$cx - 26}] [expr {$cy - 26}] [expr {$cx + 26}] [expr {$cy + 26}]
+  centred metal1 $cx $cy 26 32
+  centred metal2 $cx $cy 26 32
+  centred via1 $cx $cy 26 26
 }
 # via1 on a horizontal metal1 bar: both metals past it left and right
 proc via1h {cx cy} {
-  rect metal1 [expr {$cx - 32}] [expr {$cy - 26}] [expr {$cx + 32}] [expr {$cy + 26}]
-  rect metal2 [expr {$cx - 32}] [expr {$cy - 26}] [expr {$cx + 32}] [expr {$cy + 26}]
-  rect via1 [expr {$cx - 26}] [expr {$cy - 26}] [expr {$cx + 26}] [expr {$cy + 26}]
+  centred metal1 $cx $cy 32 26
+  centred metal2 $cx $cy 32 26
+  centred via1 $cx $cy 26 26
 }
 # via2 of 0.28 um: metal2 past it left and right (or above and below on a vertical wire), a metal3
 # pad of 0.5 um, since metal3 needs 0.24 um2
 proc via2 {cx cy} {
-  rect metal2 [expr {$cx - 37}] [expr {$cy - 28}] [expr {$cx + 37}] [expr {$cy + 28}]
-  rect metal3 [expr {$cx - 50}] [expr {$cy - 50}] [expr {$cx + 50}] [expr {$cy + 50}]
-  rect via2 [expr {$cx - 28}] [expr {$cy - 28}] [expr {$cx + 28}] [expr {$cy + 28}]
+  centred metal2 $cx $cy 37 28
+  centred metal3 $cx $cy 50 50
+  centred via2 $cx $cy 28 28
 }
 # (on a track, whose metal3 is enough)
 proc via2v {cx cy} {
-  rect metal2 [expr {$cx - 28}] [expr {$cy - 37}] [expr {$cx + 28}] [expr {$cy + 37}]
-  rect metal3 [expr {$cx - 34}] [expr {$cy - 34}] [expr {$cx + 34}] [expr {$cy + 34}]
-  rect via2 [expr {$cx - 28}] [expr {$cy - 28}] [expr {$cx + 28}] [expr {$cy + 28}]
+  centred metal2 $cx $cy 28 37
+  centred metal3 $cx $cy 34 34
+  centred via2 $cx $cy 28 28
 }
 # via3 of 0.32 um with its metal3 and metal4 pads
 proc via3 {cx cy} {
-  rect metal3 [expr {$cx - 50}] [expr {$cy - 50}] [expr {$cx + 50}] [expr {$cy + 50}]
-  rect metal4 [expr {$cx - 40}] [expr {$cy - 40}] [expr {$cx + 40}] [expr {$cy + 40}]
-  rect via3 [expr {$cx - 32}] [expr {$cy - 32}] [expr {$cx + 32}] [expr {$cy + 32}]
+  centred metal3 $cx $cy 50 50
+  centred metal4 $cx $cy 40 40
+  centred via3 $cx $cy 32 32
 }
 
 # rows and channels, for the log
