@@ -78,7 +78,7 @@ make mismatch      # 50 mismatch samples of linearity (ss_cold, ff_hot_low) and 
 
 `.ci/run` builds everything, draws the layout, runs the tests and then `signoff run` on every configuration in `signoff/`: `signoff/ansvelo.toml` (every locked row at the four corners, the channel with the extracted vga_amp, and the planted faults comp_code_complement and decay_length_tenth) and `signoff/vga_amp.toml` (DRC, LVS, extraction, the open-loop gain row, the area and the planted fault input_pair_swap).
 
-On a clean clone with an empty HOME, `.ci/run` took 37 min 46 s on 8 cores (SIGNOFF OPEN for ansvelo, SIGNOFF PASS for vga_amp), while `make mismatch` ran four simulations beside it, so the time alone is shorter but was not measured. The plan's 30 minutes is therefore not shown to hold, and it stands in `signoff/pending` as a budget. The spec rows took 1781 s of it and the planted faults 441 s.
+On a fresh clone with an empty HOME and nothing else running, `.ci/run` took 27 min 18 s on 8 cores and exited 0: SIGNOFF OPEN for ansvelo (the spec rows took 1333 s, the planted faults 275 s) and SIGNOFF PASS for vga_amp. An earlier run took 37 min 46 s while `make mismatch` ran four simulations beside it.
 
 ## Tools
 
