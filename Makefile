@@ -23,8 +23,9 @@ build/sch/%.spice: design/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 	@! grep -nE '(^|[ =])net[0-9]+( |$$)' $@ || { echo "netlist of $* has unnamed nets"; rm -f $@; exit 1; }
 
-design/comp_map.spice: design/comp_map.tsv design/comp_map.tcl
-	tclsh design/comp_map.tcl $< $@
+# The map's SPICE function and the sequencer's SystemVerilog package come from one table.
+design/comp_map.spice rtl/ansvelo_comp_map.sv &: design/comp_map.tsv design/comp_map.tcl
+	tclsh design/comp_map.tcl $< design/comp_map.spice rtl/ansvelo_comp_map.sv
 
 test:
 	tclsh tests/run.tcl
