@@ -369,3 +369,140 @@ proc measure::loop_phase_margin {freqs loop} {
     foreach t $loop { lappend re [lindex $t 0]; lappend im [lindex $t 1] }
     return [phase_margin $freqs $re $im]
 }
+
+# An overload: a positive pulse that drives the output to its rail. The rail is the highest
+# level reached after t0. Time at the rail: from the first to the last sample within 1% of full
+# scale of that level. Recovery: from t0 to the last sample more than 1% of full scale away from
+# the baseline (the mean before t0); a record still outside that band in its last tenth after t0
+# has not recovered.
+proc measure::overload {times values t0 full_scale} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "overload: times and values differ in length or are too few"
+    }
+    if {$full_scale <= 0} { error "overload: full scale must be positive" }
+    set band [expr {0.01 * $full_scale}]
+    set sum 0.0
+    set count 0
+    set rail -1e99
+    foreach t $times v $values {
+        if {$t < $t0} {
+            set sum [expr {$sum + $v}]
+            incr count
+        } elseif {$v > $rail} {
+            set rail $v
+        }
+    }
+    if {$count == 0} { error "overload: no samples before the pulse" }
+    if {$rail == -1e99} { error "overload: no samples after the pulse" }
+    set baseline [expr {$sum / $count}]
+    if {$rail - $baseline < $full_scale} { error "overload: the output never passes full scale" }
+    set first ""
+    set last ""
+    set outside $t0
+    foreach t $times v $values {
+        if {$t < $t0} continue
+        if {$v >= $rail - $band} {
+            if {$first eq ""} { set first $t }
+            set last $t
+        }
+        if {abs($v - $baseline) > $band} { set outside $t }
+    }
+    set end [lindex $times end]
+    if {$outside > $t0 + 0.9 * ($end - $t0)} { error "overload: the output has not recovered by $end" }
+    return [dict create baseline $baseline rail $rail at_rail [expr {$last - $first}] \
+        recovery [expr {$outside - $t0}]]
+}
+
+# The noise1 plot of an ngspice .noise run with a summary point, written by 'wrdata FILE all'
+# (wr_vecnames, wr_singlescale): a frequency column, onoise_spectrum, and each device's output
+# density onoise_DEVICE or onoise.DEVICE (ngspice names MOSFETs the second way) with its
+# generators onoise_DEVICE_GEN or onoise.DEVICE.GEN, in V/rtHz.
+# Returns a dict: frequency (list), total (list), and for each group, in the order given as
+# {label pattern ...}, the root-sum-square density of the devices whose name matches its glob
+# pattern (the first group that matches takes a device); devices that no pattern matches go to
+# 'other'. The groups must add up to the total within 1% at every frequency.
+proc measure::noise_groups {path groups} {
+    if {![file readable $path]} { error "$path: no such file" }
+    set f [open $path r]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    if {[llength $lines] < 3} { error "$path: fewer than two rows of data" }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set index [dict create]
+    set i 0
+    foreach name $names {
+        if {![dict exists $index $name]} { dict set index $name $i }
+        incr i
+    }
+    foreach needed {frequency onoise_spectrum} {
+        if {![dict exists $index $needed]} { error "$path: no column '$needed'" }
+    }
+    # a device is an onoise_ column that no other onoise_ column is a prefix of, up to '_' or '.'
+    set devices {}
+    dict for {name column} $index {
+        if {![string match {onoise[_.]*} $name] || $name eq "onoise_spectrum"} continue
+        set device [string range $name 7 end]
+        set generator 0
+        foreach position [regexp -all -indices -inline {[_.]} $device] {
+            set stem [string range $device 0 [expr {[lindex $position 0] - 1}]]
+            if {[dict exists $index onoise_$stem] || [dict exists $index onoise.$stem]} {
+                set generator 1
+                break
+            }
+        }
+        if {!$generator} { lappend devices $device $column }
+    }
+    if {[llength $devices] == 0} { error "$path: no device columns" }
+    set labels {}
+    foreach {label pattern} $groups { lappend labels $label }
+    lappend labels other
+    set result [dict create frequency {} total {}]
+    foreach label $labels { dict set result $label {} }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "$path: row $row has [llength $values] values, [llength $names] expected"
+        }
+        foreach label $labels { set power($label) 0.0 }
+        foreach {device column} $devices {
+            set v [lindex $values $column]
+            if {![string is double -strict $v]} { error "$path: row $row: '$v' is no number" }
+            set owner other
+            foreach {label pattern} $groups {
+                if {[string match $pattern $device]} { set owner $label; break }
+            }
+            set power($owner) [expr {$power($owner) + $v * $v}]
+        }
+        set total [lindex $values [dict get $index onoise_spectrum]]
+        set frequency [lindex $values [dict get $index frequency]]
+        foreach v [list $total $frequency] {
+            if {![string is double -strict $v]} { error "$path: row $row: '$v' is no number" }
+        }
+        set sum 0.0
+        foreach label $labels { set sum [expr {$sum + $power($label)}] }
+        if {abs(sqrt($sum) - $total) > 0.01 * $total} {
+            error "$path: row $row: the devices add up to [expr {sqrt($sum)}], the total is $total"
+        }
+        dict lappend result frequency $frequency
+        dict lappend result total $total
+        foreach label $labels { dict lappend result $label [expr {sqrt($power($label))}] }
+    }
+    return $result
+}
+
+# rms of a density (V/rtHz) over 'from' to 'to', by the trapezoid rule on its square.
+proc measure::integrate_density {frequencies densities from to} {
+    if {[llength $frequencies] != [llength $densities]} { error "integrate: lengths differ" }
+    set sum 0.0
+    set covered 0
+    foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] \
+            d0 [lrange $densities 0 end-1] d1 [lrange $densities 1 end] {
+        if {$f0 < $from - 1e-9 * $from || $f1 > $to + 1e-9 * $to} continue
+        set sum [expr {$sum + 0.5 * ($d0 * $d0 + $d1 * $d1) * ($f1 - $f0)}]
+        incr covered
+    }
+    if {$covered == 0} { error "integrate: no points from $from to $to" }
+    return [expr {sqrt($sum)}]
+}

@@ -143,3 +143,56 @@ check_error "empty file" {measure::read_columns [case_path wrdata_empty.txt]} "*
 # pulse from a wrdata file
 check_error "pulse from a file without the column" {measure::pulse_file [case_path wrdata_good.txt] v(in) 0} "*no column*"
 check_error "pulse from a missing file" {measure::pulse_file [case_path no_such_file.txt] v(out) 0} "*no such file*"
+
+# Overload: a ramp to a clipped rail, a hold there, and an exponential return to the baseline.
+proc clipped_pulse {base rail t0 hold tau} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 5e-9}]
+        if {$t < $t0} {
+            set v $base
+        } elseif {$t < $t0 + 20e-9} {
+            set v [expr {$base + ($rail - $base) * ($t - $t0) / 20e-9}]
+        } elseif {$t < $t0 + 20e-9 + $hold} {
+            set v $rail
+        } else {
+            set v [expr {$base + ($rail - $base) * exp(-($t - $t0 - 20e-9 - $hold) / $tau)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+lassign [clipped_pulse 0.25 1.75 1e-6 3e-6 1e-6] times values
+set o [measure::overload $times $values 1e-6 1.2]
+check_near "overload rail" {dict get $o rail} 1.75 1e-9
+check_near "overload baseline" {dict get $o baseline} 0.25 1e-9
+# within 12 mV of the rail from 1.0198 us (ramp) to 3 us plus the decay's first 8.03 ns
+check_near "overload time at the rail" {expr {[dict get $o at_rail] * 1e6}} 3.008 0.006
+# back within 12 mV of the baseline when 1.5 exp(-t/1us) = 0.012: 4.83 us after the hold
+check_near "overload recovery" {expr {[dict get $o recovery] * 1e6}} [expr {0.02 + 3.0 + log(1.5 / 0.012)}] 0.006
+lassign [clipped_pulse 0.25 1.75 1e-6 1e-6 1e-6] times values
+check_near "shorter hold, shorter time at the rail" {expr {[dict get [measure::overload $times $values 1e-6 1.2] at_rail] * 1e6}} 1.008 0.006
+check_error "overload below full scale" {measure::overload $times $values 1e-6 2.0} "*never passes full scale*"
+lassign [clipped_pulse 0.25 1.75 1e-6 3e-6 10e-6] times values
+check_error "overload not recovered" {measure::overload $times $values 1e-6 1.2} "*not recovered*"
+check_error "overload with no samples before" {measure::overload $times $values 0 1.2} "*no samples before*"
+check_error "overload with mismatched lists" {measure::overload $times [lrange $values 1 end] 1e-6 1.2} "*differ in length*"
+
+# Noise spectrum by groups: three devices, one with a generator named by '.', the first match wins.
+set g [measure::noise_groups [case_path noise_spectrum_good.txt] {amp m.xa.* bias r.xb.*}]
+check "noise groups frequencies" {dict get $g frequency} {1.0e+03 1.0e+04 1.0e+05}
+check_near "noise group at 1 kHz" {lindex [dict get $g amp] 0} 3e-9 1e-12
+check_near "second group at 1 kHz" {lindex [dict get $g bias] 0} 4e-9 1e-12
+check_near "unmatched device goes to other" {lindex [dict get $g other] 2} 8e-9 1e-12
+check_near "generators are not counted twice" {lindex [dict get $g amp] 1} 3e-9 1e-12
+set g [measure::noise_groups [case_path noise_spectrum_good.txt] {all * amp m.xa.*}]
+check_near "the first matching group takes the device" {lindex [dict get $g all] 2} 1e-8 1e-12
+check_near "a later group gets nothing" {lindex [dict get $g amp] 0} 0.0 1e-15
+check_error "noise groups that miss the total" {measure::noise_groups [case_path noise_spectrum_short.txt] {amp m.xa.*}} "*add up to*"
+check_error "garbled noise spectrum" {measure::noise_groups [case_path noise_spectrum_garbled.txt] {amp m.xa.*}} "*no number*"
+check_error "missing noise spectrum" {measure::noise_groups [case_path no_such_spectrum.txt] {amp m.xa.*}} "*no such file*"
+check_near "integrated density over two decades" {measure::integrate_density {1e3 1e4 1e5} {5e-9 5e-9 1e-8} 1e3 1e5} 2.4187e-6 1e-9
+check_near "integrated density over the first decade" {measure::integrate_density {1e3 1e4 1e5} {5e-9 5e-9 1e-8} 1e3 1e4} 4.743e-7 1e-9
+check_error "no points in the band" {measure::integrate_density {1e3 1e4 1e5} {5e-9 5e-9 1e-8} 2e3 5e3} "*no points*"
