@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAF_CELLS:%=build/sch/%.spice)
 
-.PHONY: all netlists clean test channel layout layout_picture crossings mismatch
+.PHONY: all netlists clean test channel layout layout_picture crossings mismatch datasheet_plots area
 
 all: netlists design/comp_map.spice
 
@@ -50,6 +50,21 @@ channel: all
 	signoff sim signoff/ansvelo.toml showcase --corner tt
 	cp build/signoff/ansvelo.sim.showcase/spec/showcase/tt/showcase.png build/channel.png
 	@echo "plot: build/channel.png"
+
+# The channel's area for the datasheet: vga_amp as drawn, the other cells estimated from their
+# devices (layout/area.tcl says how).
+area: layout
+	tclsh layout/area.tcl $$(sed -n 's/^area:.*, \([0-9.]*\) um2$$/\1/p' build/vga_amp_layout.log) \
+	  build/sch/vga_amp.spice build/sch/bias.spice build/sch/int_amp.spice build/sch/int_fb.spice build/sch/vga_fb.spice
+
+# The datasheet's curves in doc/: one signoff sim of the benches that draw them at the four corners
+# (no mismatch samples), then doc/plots.tcl. The layout picture is layout_picture's.
+DATASHEET_JOBS ?= 3
+datasheet_plots: layout
+	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
+	signoff sim -j $(DATASHEET_JOBS) --samples 0 --out build/datasheet --corner tt,ss_cold,ff_hot,ff_hot_low \
+	  signoff/ansvelo.toml showcase pulse linearity wakeup noise_spectrum overload sipm
+	tclsh doc/plots.tcl build/datasheet doc
 
 # Runs too long for CI. Each is one signoff sim with its own configuration under verify/, whose
 # rows judge the figures; a script then lays out the values that signoff leaves in values.csv.

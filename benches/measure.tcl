@@ -122,8 +122,9 @@ proc measure::overshoot_only {signed_pct} {
     return [expr {$signed_pct > 0 ? $signed_pct : 0.0}]
 }
 
-# Largest residual from the least-squares line through (x, y), in percent of the y of the largest x.
-proc measure::lsq_residual_pct {xs ys} {
+# Residuals from the least-squares line through (x, y), signed, in percent of the y of the
+# largest x, in the order of the points.
+proc measure::lsq_residuals {xs ys} {
     set n [llength $xs]
     if {$n != [llength $ys]} { error "least squares: x and y differ in length" }
     if {$n < 3} { error "least squares: fewer than three points" }
@@ -140,14 +141,24 @@ proc measure::lsq_residual_pct {xs ys} {
     set offset [expr {($sy - $slope * $sx) / $n}]
     set xmax [lindex $xs 0]
     set full [lindex $ys 0]
-    set worst 0.0
     foreach x $xs y $ys {
         if {$x > $xmax} { set xmax $x; set full $y }
-        set r [expr {abs($y - $offset - $slope * $x)}]
-        if {$r > $worst} { set worst $r }
     }
     if {$full <= 0} { error "least squares: full scale is not positive" }
-    return [expr {100.0 * $worst / $full}]
+    set residuals {}
+    foreach x $xs y $ys {
+        lappend residuals [expr {100.0 * ($y - $offset - $slope * $x) / $full}]
+    }
+    return $residuals
+}
+
+# Largest residual from the least-squares line through (x, y), in percent of the y of the largest x.
+proc measure::lsq_residual_pct {xs ys} {
+    set worst 0.0
+    foreach r [lsq_residuals $xs $ys] {
+        if {abs($r) > $worst} { set worst [expr {abs($r)}] }
+    }
+    return $worst
 }
 
 # Phase margin of a loop gain T = re + j im over rising frequency, where T is the return ratio
@@ -505,4 +516,41 @@ proc measure::integrate_density {frequencies densities from to} {
     }
     if {$covered == 0} { error "integrate: no points from $from to $to" }
     return [expr {sqrt($sum)}]
+}
+
+# Peak of an exponential current pulse of fall tau on an integrator that decays with tau_d, over
+# the peak of the same charge arriving at once: (tau / tau_d)^(tau / (tau_d - tau)).
+proc measure::ballistic_fraction {tau decay} {
+    if {$tau <= 0 || $decay <= $tau} { error "ballistic fraction: need 0 < tau < decay" }
+    set r [expr {$tau / $decay}]
+    return [expr {pow($r, $r / (1.0 - $r))}]
+}
+
+# A positive pulse of any length after t0: baseline (mean before t0), amplitude (highest point
+# after t0 over the baseline), the time of that point, and the 10 to 90% risetime.
+proc measure::peak {times values t0} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "peak: times and values differ in length or are too few"
+    }
+    set sum 0.0
+    set count 0
+    set top -1e99
+    set ttop $t0
+    foreach t $times v $values {
+        if {$t < $t0} {
+            set sum [expr {$sum + $v}]
+            incr count
+        } elseif {$v > $top} {
+            set top $v
+            set ttop $t
+        }
+    }
+    if {$count == 0} { error "peak: no samples before the pulse" }
+    set baseline [expr {$sum / $count}]
+    set amplitude [expr {$top - $baseline}]
+    if {$amplitude <= 0} { error "peak: no positive pulse after the start" }
+    if {$ttop == [lindex $times end]} { error "peak: the record ends before the peak" }
+    set t10 [rising_cross $times $values [expr {$baseline + 0.1 * $amplitude}] $t0]
+    set t90 [rising_cross $times $values [expr {$baseline + 0.9 * $amplitude}] $t10]
+    return [dict create baseline $baseline amplitude $amplitude peak_time $ttop rise [expr {$t90 - $t10}]]
 }

@@ -196,3 +196,22 @@ check_error "missing noise spectrum" {measure::noise_groups [case_path no_such_s
 check_near "integrated density over two decades" {measure::integrate_density {1e3 1e4 1e5} {5e-9 5e-9 1e-8} 1e3 1e5} 2.4187e-6 1e-9
 check_near "integrated density over the first decade" {measure::integrate_density {1e3 1e4 1e5} {5e-9 5e-9 1e-8} 1e3 1e4} 4.743e-7 1e-9
 check_error "no points in the band" {measure::integrate_density {1e3 1e4 1e5} {5e-9 5e-9 1e-8} 2e3 5e3} "*no points*"
+
+# Signed residuals: the middle point 0.03 high pulls the line up by 0.01 at every point.
+check "signed residuals, one order" {lmap r [measure::lsq_residuals {0 1 2} {0 1.03 2}] {format %.4f $r}} {-0.5000 1.0000 -0.5000}
+check "signed residuals, other order" {lmap r [measure::lsq_residuals {2 1 0} {2 0.97 0}] {format %.4f $r}} {0.5000 -1.0000 0.5000}
+
+# Ballistic fraction: a fall of a tenth of the decay peaks at 0.1^(1/9) = 0.7743 of the charge at once.
+check_near "ballistic fraction, tau a tenth of the decay" {measure::ballistic_fraction 0.1e-6 1e-6} 0.77426 1e-5
+check_near "ballistic fraction, 5 ns on 1 us" {measure::ballistic_fraction 5e-9 1e-6} 0.97372 1e-5
+check_error "ballistic fraction with tau past the decay" {measure::ballistic_fraction 2e-6 1e-6} "*0 < tau < decay*"
+
+# Peak of a slow pulse: the synthetic pulse's peak, and one still rising at the record's end.
+lassign [synthetic_pulse 0.25 0.6 50e-9 20e-9 0.0] times values
+set p [measure::peak $times $values 50e-9]
+check_near "peak amplitude" {dict get $p amplitude} 0.6 1e-6
+check_near "peak risetime" {expr {[dict get $p rise] * 1e9}} 16.0 0.05
+set rising {}
+foreach t $times { lappend rising [expr {$t < 50e-9 ? 0.25 : 0.25 + $t}] }
+check_error "peak not reached" {measure::peak $times $rising 50e-9} "*ends before the peak*"
+check_error "peak with no samples before" {measure::peak $times $values 0} "*no samples before*"
