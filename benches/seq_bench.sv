@@ -35,14 +35,15 @@ module seq_bench;
     if (clk_run || clk) clk = ~clk;
   end
 
-  int      edges = 0;
-  realtime edge_time = 0.0;
-  always @(posedge clk) begin
-    edges++;
-    edge_time = $realtime;
-  end
+  int edges = 0;
+  always @(posedge clk) edges++;
 
   // Reporting
+  function automatic string choose(input bit first, input string when_first, input string otherwise);
+    if (first) return when_first;
+    return otherwise;
+  endfunction
+
   int checks = 0, failures = 0;
 
   task automatic check(input string name, input bit ok, input string detail);
@@ -50,7 +51,7 @@ module seq_bench;
     if (ok) $display("check %s pass", name);
     else begin
       failures++;
-      $display("check %s FAIL %s", name, detail);
+      $display("check %s FAIL %s", name, choose(detail == "", "with no detail", detail));
     end
   endtask
 
@@ -173,6 +174,7 @@ module seq_bench;
   endtask
 
   task automatic wait_ready(input int max_clocks);
+    #1;
     for (int k = 0; k < max_clocks && ready !== 1'b1; k++) begin
       @(posedge clk);
       #1;
@@ -206,20 +208,25 @@ module seq_bench;
     release_after = rst_fall_time - en_rise_time;
 
     check({tag, "_sync"}, release_edge >= 0 && (sync_clocks == 2 || sync_clocks == 3),
+          choose(release_edge < 0, "the synchroniser did not release the state",
           $sformatf("the synchroniser released the state %0d clocks after EN rose, 2 or 3 expected",
-                    sync_clocks));
+                      sync_clocks)));
     check({tag, "_count"}, release_edge >= 0 && rst_fall_edge >= 0 && count_clocks == WAKE_CLOCKS,
+          choose(release_edge < 0 || rst_fall_edge < 0, "no release of the state or no fall of RST",
           $sformatf("RST fell %0d clocks after the synchroniser released the state, %0d expected",
-                    count_clocks, WAKE_CLOCKS));
+                      count_clocks, WAKE_CLOCKS)));
     check({tag, "_together"}, rst_falls == 1 && clamp_falls == 1 && rst_fall_edge == clamp_fall_edge
                               && rst_fall_time == clamp_fall_time,
-          $sformatf("RST fell %0d times, last at %0.1f ns; CLAMP fell %0d times, last at %0.1f ns",
-                    rst_falls, rst_fall_time, clamp_falls, clamp_fall_time));
+          $sformatf("RST fell %0d times, at clock %0d; CLAMP fell %0d times, at clock %0d",
+                    rst_falls, rst_fall_edge, clamp_falls, clamp_fall_edge));
     if (timed)
       check({tag, "_release_time"}, rst_fall_edge >= 0 && release_after >= 2200.0 && release_after <= 2300.0,
-            $sformatf("RST and CLAMP fell %0.1f ns after EN rose, 2200 to 2300 ns expected", release_after));
+            choose(rst_fall_edge < 0, "RST did not fall",
+            $sformatf("RST and CLAMP fell %0.1f ns after EN rose, 2200 to 2300 ns expected", release_after)));
     check({tag, "_ready"}, rst_fall_edge >= 0 && ready_rise_edge >= 0 && ready_clocks == READY_CLOCKS,
-          $sformatf("READY rose %0d clocks after RST and CLAMP fell, %0d expected", ready_clocks, READY_CLOCKS));
+          choose(rst_fall_edge < 0 || ready_rise_edge < 0, "RST did not fall or READY did not rise",
+          $sformatf("READY rose %0d clocks after RST and CLAMP fell, %0d expected", ready_clocks,
+                      READY_CLOCKS)));
   endtask
 
   // A gain change while enabled: one edge for G, C and CLAMP, 16 clamp clocks, READY 8 clocks later
@@ -235,8 +242,8 @@ module seq_bench;
     check({tag, "_one_edge"}, g === code && c === comp_map[code] && g_change_time == change_time
                               && c_change_time == change_time && clamp === 1'b1
                               && clamp_rise_edge == change_edge,
-          $sformatf("G %0d C %0d CLAMP %b on the edge at %0.1f ns; G moved at %0.1f ns, C at %0.1f ns",
-                    g, c, clamp, change_time, g_change_time, c_change_time));
+          $sformatf("G %0d C %0d (table %0d) CLAMP %b on the edge at %0.1f ns; G moved at %0.1f ns, C at %0.1f ns",
+                    g, c, comp_map[code], clamp, change_time, g_change_time, c_change_time));
     check({tag, "_ready_low"}, ready === 1'b0 && ready_fall_edge == change_edge,
           $sformatf("READY %b on the edge of the change, last fell at clock %0d, the change was clock %0d",
                     ready, ready_fall_edge, change_edge));
@@ -376,7 +383,7 @@ module seq_bench;
     check("en_a_follows_en", en_a_misses == 0,
           $sformatf("%0d misses, first %s", en_a_misses, en_a_miss_at));
     check("c_follows_g", map_error == "" && code_misses == 0,
-          $sformatf("%0d clock edges with C off the table, first %s %s", code_misses, code_miss_at, map_error));
+          $sformatf("%0d clock edges with C off the table, first %s%s", code_misses, code_miss_at, map_error));
 
     $display("checks %0d failures %0d", checks, failures);
     $finish(0);
