@@ -51,3 +51,11 @@ Each failure met while designing the channel, with its cause and its fix. Figure
 
 - **The extracted op-amp made CI too slow.** Magic extracts each finger as its own device, so the drawn vga_amp has 223 MOSFETs against about 60 in its schematic, and a linearity run took about 400 s against 120 s (pulse about 1300 s). Each pulse had simulated the whole 2.2 us wake-up before it. pulse, gain and linearity now start from the settled channel's operating point with RST and CLAMP released, and simulate 0.55 us a pulse; the wake-up stays with the wakeup bench. The code-31 gain at tt moved from 3.0025 to 3.0024 mV/fC on the same netlist.
 - **Hand runs drew a different mismatch.** A deck run by hand without signoff's ngspice start-up file gives another draw for the same seed (0.2631 V against 0.2323 V of baseline, seed 1 at tt). Repeat a sample with SPICE_USERINIT_DIR pointing at the run's spice/ folder.
+- **The overload record ended before the output recovered.** 4 pC (10 times full scale) at code 31 kept OUT near the rail for 5.7 us, and a 12 us transient ended before OUT was back within 12 mV of the baseline (overload, tt). The bench runs 20 us.
+- **The pulse measurement could not read a slow source.** A source that falls in 100 ns behind 300 pF peaks about 0.26 us after it starts, past the 150 ns window of the pulse measurement, whose decay fit then failed (sipm, tt). The SiPM bench reads its peak anywhere in the record (measure::peak).
+
+## Sequencer bench
+
+- **An edge counted one clock off.** The task that waited on the clock edge could read the edge counter before it was incremented, so the gain-change checks were one clock off. The bench reads the counter 1 ns after the edge.
+- **A wake-up judged the previous one's events.** The wake-up checks could run in the instant that EN rose, before the monitors had cleared the previous wake-up. They wait 1 ns first.
+- **Icarus and strings.** A `?:` between string literals does not compile in Icarus 13 ("bool and string of ternary"), and the same `?:` in a function returning `string` returns an empty string. A small function with if and return replaced it.
