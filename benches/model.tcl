@@ -1,6 +1,7 @@
-# Model bench: the real-number model's parameters from AC, DC and noise runs of the analog core at
-# the corner, the model in Icarus from them, and its code-16 amplitude against the transistors.
-# Sourced by the tests for its procedures; run as a script, it is the bench.
+# Model bench: the real-number model's parameters from AC and noise runs of the analog core and a
+# DC sweep of the VGA at the corner, the model in Icarus from them, and its code-16 amplitude
+# against the transistors.
+# The tests source it for its procedures. Run as a script, it is the bench.
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -194,7 +195,7 @@ proc model::fit_decay {freqs z cf} {
 # doublet of the feedback divider (its gain is Gf at high frequency and reaches G with the time
 # constant ts) and the loop's pair of poles:
 #   h = (G + Gf ts s) / (1 + ts s) / (1 + a1 s + a2 s^2)
-# For each ts the rest is linear; ts is chosen on a grid and refined. Fitted up to 35 deg of lag.
+# For each ts the rest is linear, so ts is chosen on a grid and refined. Fitted up to 35 deg of lag.
 # Returns a dict of gain, gain_fast, settle, a1 and a2.
 proc model::fit_vga {freqs h} {
     set pi [expr {acos(-1)}]
@@ -237,7 +238,7 @@ proc model::fit_vga {freqs h} {
 }
 
 # One settling time constant: with k = h (1 + ts s), k (1 + a1 s + a2 s^2) - Gf ts s = G, linear in
-# a1, a2 and Gf; each equation weighted by 1/|k|. Where a2 comes out negative, the loop has no second
+# a1, a2 and Gf, each equation weighted by 1/|k|. Where a2 comes out negative, the loop has no second
 # pole that the band can show, and a2 is held at zero.
 proc model::fit_vga_at {band gain settle} {
     set pi [expr {acos(-1)}]
@@ -245,7 +246,7 @@ proc model::fit_vga_at {band gain settle} {
     set values {}
     foreach {f re im} $band {
         set w [expr {2.0 * $pi * $f}]
-        # k = h (1 + j w ts); k s = j w k; k s^2 = -w^2 k
+        # k = h (1 + j w ts), k s = j w k, k s^2 = -w^2 k
         set kr [expr {$re - $im * $w * $settle}]
         set ki [expr {$im + $re * $w * $settle}]
         set size [expr {hypot($kr, $ki)}]
@@ -342,15 +343,8 @@ let out_re = real(v(out))
 let out_im = imag(v(out))
 wrdata ac_reset.txt vint_re vint_im out_re out_im
 destroy all
-* the levels that OUT reaches, driven past both ends at code 31
-alterparam reset = 0
-alterparam code = 31
-reset
-dc Iinput -0.4u 1.2u 0.4u
-let out_v = v(out)
-wrdata rails.txt out_v
-destroy all
 * output noise at both ends of the gain range, 10 kHz to 50 MHz
+alterparam reset = 0
 foreach code 0 31
   alterparam code = $code
   reset
@@ -364,8 +358,42 @@ foreach code 0 31
 end
 .endc
 }
+    # The levels that OUT reaches: the VGA and the bias block alone, VINT driven past both ends at
+    # code 31. The integrator would hold VINT within the triode's reach, which its own faults move.
+    set rails {
+.include design/comp_map.spice
+.include design/vga.spice
+.param code=31
+Vdda VDDA 0 {vdd}
+Vbench BENCH 0 {vdd}
+Iref BENCH IREF 10e-6
+Ven EN_A 0 {vdd}
+Vrst RST 0 0
+Vclamp CLAMP 0 0
+Vg4 G4 0 {vdd * code_bit(code, 4)}
+Vg3 G3 0 {vdd * code_bit(code, 3)}
+Vg2 G2 0 {vdd * code_bit(code, 2)}
+Vg1 G1 0 {vdd * code_bit(code, 1)}
+Vg0 G0 0 {vdd * code_bit(code, 0)}
+Vc2 C2 0 {vdd * code_bit(comp_code(code), 2)}
+Vc1 C1 0 {vdd * code_bit(comp_code(code), 1)}
+Vc0 C0 0 {vdd * code_bit(comp_code(code), 0)}
+Xbias VDDA 0 IREF EN_A RST IB_INT IB_VGA VBASE_INT VBASE_VGA VGATE bias
+Rwire_vbase_vga VBASE_VGA VBASE_VGA_FAR 4
+Vinput VINT VBASE_INT DC 0
+Xvga VDDA 0 EN_A IB_VGA VINT VBASE_VGA_FAR G4 G3 G2 G1 G0 C2 C1 C0 CLAMP OUT vga
+.control
+set wr_vecnames
+set wr_singlescale
+dc Vinput -0.3 0.6 0.3
+let out_v = v(out)
+wrdata rails.txt out_v
+.endc
+}
+
     set start [clock milliseconds]
     set log [deck::run model_blocks $blocks]
+    deck::run model_rails $rails
     set blocks_s [expr {([clock milliseconds] - $start) / 1000.0}]
 
     # parameters

@@ -42,7 +42,7 @@ module ansvelo_detector (output real I);
     return 0.0;
   endfunction
 
-  // A pulse of charge q (C) from now. Up to PULSES overlap; a later one takes the oldest slot.
+  // A pulse of charge q (C) from now. Up to PULSES can overlap, and a later one takes the oldest slot.
   task pulse(input real q);
     start_ns[next] = $realtime;
     peak[next] = q / shape_charge;

@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
-// Real-number model of the Ansvelo analog core. The detector current charges Cf, which the triode
-// discharges; VINT follows through the integrator loop's pair of poles. The VGA takes VINT to its
-// gain code's closed-loop gain through the settling of its compensated divider and its loop's pair of
-// poles, and OUT stands on its baseline between the levels that the VGA reaches. The state equations
-// are integrated by the trapezoidal rule on a fixed 0.25 ns step. The parameters come from the model
-// bench's block simulations at one corner (+ansvelo_params=PATH); the built-in ones are typical.
+// Real-number model of the Ansvelo analog core, integrated by the trapezoidal rule on a fixed 0.25 ns
+// step. The detector current charges Cf, the triode discharges it, and VINT follows through the
+// integrator loop's poles. The VGA brings VINT to the closed-loop gain of its code through the settling
+// of its divider and its loop's poles, within the levels that OUT can reach. The parameters come
+// from the model bench's block simulations at one corner (+ansvelo_params=PATH), and the built-in
+// ones are typical.
 module ansvelo_model (
   input  logic       EN_A,   // analog enable; low: OUT held low, integrator and VGA reset
   input  logic       RST,    // integrator reset: VINT returns to its baseline
@@ -28,12 +28,12 @@ module ansvelo_model (
   // Typical values from the model bench at tt (signoff sim signoff/ansvelo.toml model --corner tt),
   // with vga_amp as its extracted layout and the other cells as schematics.
   real cf = 1.9744e-12;                  // integrator feedback capacitance, F: the charge gain is 1/Cf
-  real decay_tau = 9.84078e-07;          // Rf Cf of the triode feedback, s
-  real reset_tau = 9.4986e-08;           // Cf's time constant with RST high, s
-  real int_a1 = 4.89851e-09;             // integrator loop: denominator 1 + a1 s + a2 s^2, s
+  real decay_tau = 9.84096e-07;          // Rf Cf of the triode feedback, s
+  real reset_tau = 9.49862e-08;          // Cf's time constant with RST high, s
+  real int_a1 = 4.8985e-09;              // integrator loop: denominator 1 + a1 s + a2 s^2, s
   real int_a2 = 6.59917e-18;             // s^2
   real out_baseline = 0.250167;          // OUT at rest, V
-  real rail_low = 0.000679213;           // lowest and highest OUT that the VGA reaches, V
+  real rail_low = 0.000577813;           // lowest and highest OUT that the VGA reaches, V
   real rail_high = 1.79423;
   real noise_rms_code0 = 0.000281516;    // output noise at codes 0 and 31, 10 kHz to 50 MHz, V rms
   real noise_rms_code31 = 0.000849857;
@@ -42,45 +42,45 @@ module ansvelo_model (
   // by gain code
   // closed-loop gain, its divider settled (VBASE_VGA's buffer in place)
   real vga_gain [0:31] = '{
-    2.03953, 2.17296, 2.30709, 2.44049, 2.57523, 2.7086, 2.84269, 2.97603,
-    3.11131, 3.24464, 3.37867, 3.51196, 3.6466, 3.77987, 3.91385, 4.0471,
-    4.18324, 4.31646, 4.45039, 4.58359, 4.71812, 4.85129, 4.98516, 5.11831,
-    5.25338, 5.38649, 5.52032, 5.65341, 5.78784, 5.92091, 6.05468, 6.18772
+    2.03954, 2.17297, 2.3071, 2.4405, 2.57524, 2.70861, 2.84269, 2.97603,
+    3.11131, 3.24463, 3.37865, 3.51194, 3.64657, 3.77984, 3.91381, 4.04705,
+    4.18319, 4.3164, 4.45032, 4.58351, 4.71803, 4.85119, 4.98506, 5.11819,
+    5.25325, 5.38636, 5.52017, 5.65325, 5.78767, 5.92072, 6.05448, 6.18751
   };
   // gain of the divider's capacitors, before its resistors settle
   real vga_gain_fast [0:31] = '{
-    1.93051, 2.0539, 2.1803, 2.29942, 2.44782, 2.56921, 2.70026, 2.80837,
-    2.96409, 3.07783, 3.22401, 3.33219, 3.48112, 3.60525, 3.73898, 3.83232,
-    4.01516, 4.12429, 4.25618, 4.38102, 4.53451, 4.64218, 4.77582, 4.87136,
-    5.02857, 5.16134, 5.29518, 5.40214, 5.55392, 5.66124, 5.8175, 5.92335
+    1.93057, 2.05393, 2.18034, 2.29943, 2.44784, 2.56922, 2.70027, 2.80836,
+    2.96407, 3.0778, 3.22397, 3.33214, 3.48104, 3.60516, 3.73886, 3.83222,
+    4.015, 4.12414, 4.25598, 4.38083, 4.53424, 4.64191, 4.77548, 4.87111,
+    5.02819, 5.16102, 5.2948, 5.40176, 5.55343, 5.66077, 5.81697, 5.92282
   };
   // settling time constant of the divider, s
   real vga_settle [0:31] = '{
-    2.55476e-08, 3.26268e-08, 2.84692e-08, 3.38865e-08, 2.82501e-08, 3.39784e-08, 3.11107e-08, 3.37447e-08,
-    2.77493e-08, 3.1464e-08, 3.15018e-08, 3.39978e-08, 2.9904e-08, 3.50638e-08, 3.31003e-08, 3.28509e-08,
-    3.10098e-08, 3.36126e-08, 3.16555e-08, 3.63497e-08, 3.36124e-08, 3.57209e-08, 3.41773e-08, 3.36962e-08,
-    3.01049e-08, 3.55169e-08, 3.41171e-08, 3.57569e-08, 3.3459e-08, 3.51917e-08, 3.69895e-08, 3.8277e-08
+    2.55599e-08, 3.26361e-08, 2.84767e-08, 3.38917e-08, 2.82549e-08, 3.39808e-08, 3.1111e-08, 3.37428e-08,
+    2.77443e-08, 3.14577e-08, 3.14915e-08, 3.39859e-08, 2.98866e-08, 3.50429e-08, 3.30746e-08, 3.28302e-08,
+    3.09755e-08, 3.35787e-08, 3.16162e-08, 3.63061e-08, 3.35559e-08, 3.56667e-08, 3.41159e-08, 3.36488e-08,
+    3.0044e-08, 3.54502e-08, 3.40432e-08, 3.56861e-08, 3.33732e-08, 3.51099e-08, 3.68879e-08, 3.81805e-08
   };
   // VGA loop: denominator 1 + a1 s + a2 s^2, s
   real vga_a1 [0:31] = '{
-    6.38749e-09, 6.19042e-09, 5.82054e-09, 5.43231e-09, 5.74332e-09, 6.09276e-09, 5.45436e-09, 5.69191e-09,
-    5.95408e-09, 5.19735e-09, 5.46942e-09, 5.6682e-09, 5.888e-09, 6.15049e-09, 6.36245e-09, 5.21123e-09,
-    5.45086e-09, 5.6127e-09, 5.77812e-09, 5.9956e-09, 6.18e-09, 6.33665e-09, 6.50542e-09, 5.02894e-09,
-    5.15829e-09, 5.34705e-09, 5.47465e-09, 5.59319e-09, 5.72827e-09, 5.84698e-09, 6.03568e-09, 6.15155e-09
+    6.38782e-09, 6.19058e-09, 5.82069e-09, 5.43238e-09, 5.7434e-09, 6.0928e-09, 5.45436e-09, 5.69188e-09,
+    5.95399e-09, 5.19728e-09, 5.46929e-09, 5.66806e-09, 5.88776e-09, 6.15023e-09, 6.3621e-09, 5.211e-09,
+    5.45048e-09, 5.61234e-09, 5.77766e-09, 5.99513e-09, 6.17937e-09, 6.33604e-09, 6.50467e-09, 5.02851e-09,
+    5.15766e-09, 5.34648e-09, 5.47397e-09, 5.59253e-09, 5.72742e-09, 5.84618e-09, 6.03474e-09, 6.15063e-09
   };
   // s^2
   real vga_a2 [0:31] = '{
-    3.16176e-19, 4.61753e-19, 9.58484e-19, 1.20321e-18, 1.47089e-18, 1.31046e-18, 1.69414e-18, 1.6878e-18,
-    1.97541e-18, 2.27203e-18, 2.32762e-18, 2.33555e-18, 2.55543e-18, 2.44039e-18, 2.58689e-18, 2.89555e-18,
-    3.02393e-18, 3.03153e-18, 3.17818e-18, 3.08567e-18, 3.2603e-18, 3.27475e-18, 3.40753e-18, 3.84576e-18,
-    4.05528e-18, 3.96709e-18, 4.0973e-18, 4.13227e-18, 4.30011e-18, 4.33163e-18, 4.34573e-18, 4.38501e-18
+    3.14781e-19, 4.6086e-19, 9.57832e-19, 1.2028e-18, 1.47052e-18, 1.31025e-18, 1.69411e-18, 1.68794e-18,
+    1.97578e-18, 2.27239e-18, 2.32828e-18, 2.33634e-18, 2.55656e-18, 2.44193e-18, 2.58879e-18, 2.8967e-18,
+    3.02586e-18, 3.03349e-18, 3.1805e-18, 3.08863e-18, 3.26388e-18, 3.27835e-18, 3.41162e-18, 3.84806e-18,
+    4.05815e-18, 3.9705e-18, 4.1011e-18, 4.13605e-18, 4.3045e-18, 4.33595e-18, 4.35162e-18, 4.39091e-18
   };
 
   localparam integer SCALARS = 11;
   localparam integer PARAMS = SCALARS + 5 * 32;
 
-  integer code = 0;
-  integer comp = 0;
+  logic [4:0] code = 5'd0;
+  logic [2:0] comp = 3'd0;
   bit noise_on = 1;
   integer seed = 1;
 
@@ -120,7 +120,7 @@ module ansvelo_model (
     endcase
   endtask
 
-  // Lines 'name value' and '#' comments; every parameter exactly once.
+  // Lines 'name value' and '#' comments, with every parameter exactly once.
   task automatic read_params(input string path);
     integer fd, count, index, row;
     string line, name, first;
@@ -130,7 +130,7 @@ module ansvelo_model (
     if (fd == 0) $fatal(1, "ansvelo_model: cannot open %s", path);
     for (int k = 0; k < PARAMS; k++) seen[k] = 0;
     row = 0;
-    while ($fgets(line, fd)) begin
+    while ($fgets(line, fd) != 0) begin
       row++;
       if ($sscanf(line, "%s", first) < 1 || first.substr(0, 0) == "#") continue;
       count = $sscanf(line, "%s %f", name, value);
@@ -154,7 +154,7 @@ module ansvelo_model (
     x = (x * (1.0 - k) + k * (in_start + in_end)) / (1.0 + k);
   endtask
 
-  // One step of a2 x'' + a1 x' + x = x_in by the trapezoidal rule; a2 = 0 is a single pole.
+  // One step of a2 x'' + a1 x' + x = x_in by the trapezoidal rule (a2 = 0 is a single pole).
   task automatic pair_step(inout real x, inout real rate, input real in_start, input real in_end,
                            input real a1, input real a2);
     real k, rate_end;
@@ -200,9 +200,9 @@ module ansvelo_model (
     lag_step(w, v_start, v, vga_settle[code]);
     vga_end = vga_gain_fast[code] * v + (vga_gain[code] - vga_gain_fast[code]) * w;
 
-    // The VGA loop's poles, measured with comp_code(G); another C scales the Miller capacitance,
-    // and with it both coefficients of the denominator
-    stretch = (CC_FIXED + CC_UNIT * comp) / (CC_FIXED + CC_UNIT * comp_code(code[4:0]));
+    // The VGA loop's poles were measured with comp_code(G). Another C scales the Miller capacitance,
+    // and with it both coefficients of the denominator.
+    stretch = (CC_FIXED + CC_UNIT * comp) / (CC_FIXED + CC_UNIT * comp_code(code));
     pair_step(y, y_rate, vga_start, vga_end, vga_a1[code] * stretch, vga_a2[code] * stretch);
 
     // OUT reaches no further than the VGA does
