@@ -59,3 +59,11 @@ Each failure met while designing the channel, with its cause and its fix. Figure
 - **An edge counted one clock off.** The task that waited on the clock edge could read the edge counter before it was incremented, so the gain-change checks were one clock off. The bench reads the counter 1 ns after the edge.
 - **A wake-up judged the previous one's events.** The wake-up checks could run in the instant that EN rose, before the monitors had cleared the previous wake-up. They wait 1 ns first.
 - **Icarus and strings.** A `?:` between string literals does not compile in Icarus 13 ("bool and string of ternary"), and the same `?:` in a function returning `string` returns an empty string. A small function with if and return replaced it.
+
+## Model
+
+- **The fit's s-squared terms had the wrong sign.** In Tcl, `-$w ** 2` reads as (-w) squared, so the fits gave negative loop coefficients. The term is written `-$w * $w`.
+- **A plain two-pole VGA read 1 to 2.5% high at code 16.** The compensated divider, with Rf 4% above its capacitor ratio, reaches its resistive gain through a settling step of about 30 to 40 ns inside the pulse's rise. The model fits that step as a fast gain and a settling time constant.
+- **A negative second pole at ff_hot.** Codes 0 and 1 show one pole in the band, and their fit gave a negative second-order term, which stopped the bench. The two denominator coefficients are stored, and the second is held at zero when it comes out negative.
+- **A fitted pole near 50 ps made an explicit step unstable.** RK4 at 0.25 ns could not follow it. The model integrates by the trapezoidal rule, which is stable for any pole.
+- **Rails taken through the integrator clipped the faulted model.** A DC sweep of the detector current through the integrator capped the top rail at 0.67 V under the decay fault, and the model's code-31 pulse read 2.03 in place of 2.24 mV/fC. The rails come from the VGA and bias block alone, with VINT driven directly, in a sweep of a few points.
