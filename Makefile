@@ -1,13 +1,14 @@
 # Ansvelo build: netlists the xschem leaf cells and generates the compensation map.
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 PDK ?= sky130A
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 LEAF_CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAF_CELLS:%=build/sch/%.spice)
 
-.PHONY: all netlists clean test channel layout layout_picture crossings mismatch
+.PHONY: all netlists clean test channel layout layout_picture crossings mismatch gates
 
 all: netlists design/comp_map.spice
 
@@ -29,6 +30,23 @@ design/comp_map.spice rtl/ansvelo_comp_map.sv &: design/comp_map.tsv design/comp
 
 test:
 	tclsh tests/run.tcl
+
+# The sequencer's gate-level netlist for the transistor benches: the stock OpenROAD flow's synthesis
+# step alone, with the platform's settings (its cells not to use among them) and flow/config.mk, so
+# that the cells simulated are the ones that the flow routes. flow/gates_spice.tcl maps each
+# instance's pins by name onto the kit's subcircuits: build/gates/ansvelo_seq.spice.
+GATES_PINS := VDDD VSSD CLK EN GAIN4 GAIN3 GAIN2 GAIN1 GAIN0 EN_A RST CLAMP G4 G3 G2 G1 G0 C2 C1 C0 READY
+GATES_VERILOG := build/gates/results/sky130hd/ansvelo_seq/base/1_2_yosys.v
+
+gates: build/gates/ansvelo_seq.spice
+
+build/gates/ansvelo_seq.spice: rtl/ansvelo_seq.sv rtl/ansvelo_comp_map.sv flow/config.mk flow/ansvelo_seq.sdc flow/gates_spice.tcl
+	rm -rf build/gates && mkdir -p build/gates
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath build/gates) \
+	  PDK_ROOT=$(PDK_ROOT) synth >build/gates/synth.log 2>&1 || { tail -30 build/gates/synth.log; exit 1; }
+	tclsh flow/gates_spice.tcl $(GATES_VERILOG) $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice \
+	  $@ $(GATES_PINS)
+	@head -1 $@
 
 # The VGA op-amp drawn by its Tcl script from the netlist's sizes: build/mag/vga_amp.mag (with the
 # kit's generated cells beside it) and build/gds/vga_amp.gds.

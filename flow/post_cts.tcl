@@ -1,0 +1,5 @@
+# The clock tree is built: repair timing against the propagated clock, then legalise.
+set ::clock_tree_built 1
+source $::env(SEQ_SDC)
+repair_timing_helper
+detailed_placement

@@ -1,0 +1,11 @@
+module tiny(Y, A, B);
+  output Y;
+  input A;
+  input B;
+  lib__nand2 _1_ (
+    .A(A),
+    .B(B),
+    .C(A),
+    .Y(Y)
+  );
+endmodule

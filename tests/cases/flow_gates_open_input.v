@@ -1,0 +1,9 @@
+module tiny(Y, A, B);
+  output Y;
+  input A;
+  input B;
+  lib__nand2 _1_ (
+    .A(A),
+    .Y(Y)
+  );
+endmodule
