@@ -33,10 +33,15 @@ Cc1 C1 0 20f
 Cc0 C0 0 20f
 Cready READY 0 20f
 
+* Steps of at most 0.25 ns, with Gear integration. With 1 ns steps ngspice strode through the flops'
+* switching in 0.3 ns steps and some missed a carry: the count ran 23, 28 with the trapezoidal
+* rule and with Gear alike. Capped at 0.25 ns, the count runs 0 to 29 in the first 0.9 us.
+.option method=gear
+
 .control
 set num_threads=1
 save v(en) v(rst) v(ready) v(vddd)
-tran 0.1n 2.8u
+tran 1n 2.8u 0 0.25n
 * half the supply, from the supply itself: meas cannot read a .param
 let half = v(vddd)[0] / 2
 meas tran en_to_rst trig v(en) val=half rise=1 targ v(rst) val=half fall=1
