@@ -10,7 +10,7 @@ NETLISTS := $(LEAF_CELLS:%=build/sch/%.spice)
 
 .PHONY: all netlists clean test channel layout layout_picture crossings mismatch datasheet_plots area gates
 
-all: netlists design/comp_map.spice
+all: netlists design/comp_map.spice build/cosim/ansvelo_seq.vvp
 
 netlists: $(NETLISTS)
 
@@ -27,6 +27,12 @@ build/sch/%.spice: design/%.sch
 # The map's SPICE function and the sequencer's SystemVerilog package come from one table.
 design/comp_map.spice rtl/ansvelo_comp_map.sv &: design/comp_map.tsv design/comp_map.tcl
 	tclsh design/comp_map.tcl $< design/comp_map.spice rtl/ansvelo_comp_map.sv
+
+# The sequencer's RTL compiled for ngspice's d_cosim, which the wake-up bench runs in the channel
+# (benches/channel_rtl.spice); the wrapper comes first so that its timescale holds for the rest.
+build/cosim/ansvelo_seq.vvp: benches/seq_cosim.sv rtl/ansvelo_comp_map.sv rtl/ansvelo_seq.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
 
 test:
 	tclsh tests/run.tcl
@@ -76,11 +82,14 @@ area: layout
 	  build/sch/vga_amp.spice build/sch/bias.spice build/sch/int_amp.spice build/sch/int_fb.spice build/sch/vga_fb.spice
 
 # The datasheet's curves in doc/: one signoff sim of the benches that draw them at the four corners
-# (no mismatch samples), then doc/plots.tcl. The layout picture is layout_picture's.
+# (no mismatch samples), then doc/plots.tcl. The layout picture is layout_picture's. signoff sim
+# exits 1 here because it also judges rows at corners they are not locked at (the gain error
+# belongs to tt alone), so its status is not taken; doc/plots.tcl fails on any run that is missing
+# or any record it cannot read.
 DATASHEET_JOBS ?= 3
 datasheet_plots: layout
 	command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
-	signoff sim -j $(DATASHEET_JOBS) --samples 0 --out build/datasheet --corner tt,ss_cold,ff_hot,ff_hot_low \
+	-signoff sim -j $(DATASHEET_JOBS) --samples 0 --out build/datasheet --corner tt,ss_cold,ff_hot,ff_hot_low \
 	  signoff/ansvelo.toml showcase pulse linearity wakeup noise_spectrum overload sipm
 	tclsh doc/plots.tcl build/datasheet doc
 

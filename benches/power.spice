@@ -1,21 +1,40 @@
-Ansvelo power bench: supply current enabled and idle, from a transient
-.include benches/channel.spice
+Ansvelo power bench: supply current enabled and idle with the clock running, from a transient
+* The whole channel with the sequencer's gate-level netlist on VDDD. EN rises at 0.1 us; RST and
+* CLAMP fall about 2.33 us and READY about 2.53 us later. The currents are read over 16 clock
+* periods once READY is high. The clock, EN and GAIN drivers are the bench's and are not counted.
+.include benches/channel_seq.spice
 .param code=31 q=0 tq=3e-6 q2=0 tq2=1
 
-.include benches/enabled.spice
+Ven en_drive 0 PWL(0 0 0.1e-6 0 0.101e-6 {vddd})
+Iref BENCH IREF PWL(0 0 0.1e-6 0 0.11e-6 10e-6)
+
+* The kit's flip-flops miscount with steps longer than about 0.3 ns across their switching: the
+* step is held to 0.25 ns, with Gear integration, as in the seq_gates bench.
+.option method=gear
 
 .control
 set num_threads=1
-save i(vdda) i(vbench) v(vdda)
-tran 1n 3u
-* read 0.4 us after the release of RST and CLAMP
-meas tran idda avg i(vdda) from=2.6u to=3u
-meas tran ibench avg i(vbench) from=2.6u to=3u
-meas tran supply avg v(vdda) from=2.6u to=3u
+save i(vdda) i(vddd) i(vbench) v(vdda) v(vddd) v(ready) v(xchannel.rst)
+tran 1n 3.3u 0 0.25n
+meas tran ready_level avg v(ready) from=2.9u to=3.3u
+meas tran idda avg i(vdda) from=2.9u to=3.3u
+meas tran iddd avg i(vddd) from=2.9u to=3.3u
+meas tran ibench avg i(vbench) from=2.9u to=3.3u
+meas tran supply avg v(vdda) from=2.9u to=3.3u
+meas tran logic_supply avg v(vddd) from=2.9u to=3.3u
 * the reference current is drawn from the analog supply too
-let power = -(idda + ibench) * supply * 1e3
-let current = -idda * 1e3
+let power = -((idda + ibench) * supply + iddd * logic_supply) * 1e3
+let analog = -idda * 1e3
+let logic = -iddd * 1e6
 echo "active_mw = $&power"
-echo "idda_ma = $&current"
+echo "idda_ma = $&analog"
+echo "iddd_ua = $&logic"
+let ready_high = ready_level / logic_supply
+echo "ready_fraction = $&ready_high"
+* the sequencer's count at gate level: RST falls 88 clocks after its synchroniser
+let half = logic_supply / 2
+meas tran rst_release when v(xchannel.rst)=half fall=1
+let release_us = (rst_release - 0.1e-6) * 1e6
+echo "rst_release_us = $&release_us"
 .endc
 .end

@@ -6,7 +6,8 @@ set enable 0.1e-6
 set first 3.1e-6
 set reference 9.1e-6
 set columns [measure::read_columns [file join $env(SIGNOFF_DIR) wakeup.txt] \
-    {time v(out) v(xcore.vbase_int) v(xcore.vbase_vga) v(xcore.vgate)}]
+    {time v(out) v(xchannel.xcore.vbase_int) v(xchannel.xcore.vbase_vga) v(xchannel.xcore.vgate)
+     v(xchannel.rst) v(xchannel.clamp) v(ready)}]
 set times [dict get $columns time]
 
 lassign [measure::window $times [dict get $columns v(out)] [expr {$first - 0.1e-6}] [expr {$first + 0.4e-6}]] t v
@@ -19,8 +20,18 @@ measure::print_figure amplitude_reference_v $late
 
 # biases within 1 mV of their value just before the release of RST
 foreach node {vbase_int vbase_vga vgate} {
-    dict set settle $node [expr {1e6 * [measure::settle_time $times [dict get $columns v(xcore.$node)] $enable 2.3e-6 1e-3]}]
+    dict set settle $node [expr {1e6 * [measure::settle_time $times [dict get $columns v(xchannel.xcore.$node)] $enable 2.3e-6 1e-3]}]
     measure::print_figure ${node}_settle_us [dict get $settle $node]
 }
 lassign [measure::worst $settle max] node value
 measure::print_figure bias_settle_us $value
+
+# The sequencer's gate-level netlist: RST and CLAMP released, and READY raised, after EN
+# logic levels cross half the corner's supply, which the logic supply follows
+if {![info exists env(SIGNOFF_VDD)]} { error "wakeup: SIGNOFF_VDD is not set; run the bench through signoff" }
+set half [expr {0.5 * $env(SIGNOFF_VDD)}]
+foreach {name signal} {rst_release_us v(xchannel.rst) clamp_release_us v(xchannel.clamp)} {
+    set negated [lmap v [dict get $columns $signal] {expr {-$v}}]
+    measure::print_figure $name [expr {1e6 * ([measure::rising_cross $times $negated [expr {-$half}] $enable] - $enable)}]
+}
+measure::print_figure ready_us [expr {1e6 * ([measure::rising_cross $times [dict get $columns v(ready)] $half $enable] - $enable)}]
