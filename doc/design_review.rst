@@ -68,8 +68,9 @@ built yet say so; they are on the pending list of the sign-off.
        and READY stays high over a collapsed channel.
      - medium
      - EN low resets the synchroniser and the state register asynchronously.
-     - seq_bench with a short EN glitch and an EN drop mid-count (the sequencer is not built
-       yet)
+     - seq_bench (RTL, Icarus): a 10 ns EN glitch after READY and a 30 ns EN drop 40 clocks
+       into the count each restart the whole sequence, and power-down with the clock stopped
+       holds RST and CLAMP high and READY low; 41 checks, no failure
    * - 8
      - The nonlinearity terms were summed as 0.3% where they add to 0.4%, and they are
        systematic, so they add linearly. A VGATE string that tracks VDDA and not the threshold
@@ -119,13 +120,19 @@ built yet say so; they are on the pending list of the sign-off.
      - The fault is planted as the triode nfet's length entered at a tenth: a decay near
        0.1 us and a gain 16 to 19% low.
      - the planted fault decay_length_tenth on the code-31 gain row: 2.05 mV/fC at ff_hot
-       against the 2.4 mV/fC floor (gain bench, schematic)
+       against the 2.4 mV/fC floor (gain bench, schematic); the same patch as
+       decay_length_tenth_model on the model's code-31 gain row: 2.24 mV/fC at ff_hot (model
+       bench, with the decay it measures at 0.112 us)
    * - 14
      - The count starts after the synchroniser, so 80 clocks release reset at 2.05 us and leave
        less than 30% of the count over the biases' 1.5 us at ss_cold.
      - medium
      - 88 clocks: release at 2.25 us, READY at 2.45 us, 34% spare.
-     - wakeup at every corner with the settling time printed; seq_bench
+     - seq_bench (the 88-clock count and READY 8 clocks later, RTL); wakeup at every corner,
+       with the sequencer's RTL through d_cosim: RST and CLAMP released 2.233 us and READY
+       2.433 us after EN, the biases settled 1.02 us after EN at tt (bias_settle_us,
+       rst_release_us, ready_us); seq_gates and power on the gate-level netlist (2.238 us and
+       2.438 us at tt)
    * - 15
      - A pfet_01v8 input pair at the VGA's highest input, 0.48 V, puts its source at about
        1.69 V at ss_cold, so its tail leaves saturation at 1.71 V.
@@ -201,3 +208,16 @@ and 20. No limit was eased.
      - The slip is planted in the compensation-map generator, which stores each code
        complemented as for active-low switches, so it reaches the simulated netlist.
      - the fault entry comp_code_complement on the stability row
+   * - 21
+     - A plain Yosys synthesis picked lpflow cells that the OpenROAD platform does not use, so
+       the netlist in the transistor benches would differ from the one routed and timed; the
+       gate-level wake-up would take minutes a corner.
+     - medium
+     - ``make gates`` runs the stock flow's own synthesis step with flow/config.mk, so the
+       platform's settings and its cells not to use apply, and flow/gates_spice.tcl maps each
+       instance's pins by name onto the kit's subcircuits. The power bench runs that netlist in
+       the channel; the wake-up bench runs the RTL through d_cosim, since the kit's flip-flops
+       need steps of 0.25 ns and the gate-level wake-up takes about 25 minutes a corner
+       (benches/wakeup_gates.spice, outside CI). The count fault is aimed at seq_bench.
+     - seq_flow (the same flow, routed and timed at slow and fast); power (gate level, tt);
+       seq_gates; the fault sequencer_count on seq_bench

@@ -24,8 +24,14 @@ Ansvelo is a power-gated charge channel for photomultiplier and SiPM readout chi
 | vga_fb | `design/vga_fb.sch` | Rf, fixed leg, five switched legs, a compensated divider (a lead MIM capacitor across Rf and one across each leg, every branch at R C = 40 ns), output clamp |
 | integrator, vga, ansvelo_core | `design/*.spice` | the levels above, with estimated wire loads |
 | vga_amp layout | `layout/vga_amp.tcl`, `layout/draw.tcl` | Magic script: the kit's generated devices placed in rows and wired from their own terminals, sizes read from the netlist |
+| ansvelo_channel | `design/ansvelo_channel.spice` | the core and the sequencer's gate-level netlist (`make gates`), with the control lines' wire loads |
+| ansvelo_seq | `rtl/ansvelo_seq.sv` | sequencer: asynchronous power-down on EN low, two-flop synchroniser, 88 clocks of RST and CLAMP, READY 8 clocks later, 16 clocks of CLAMP on a gain change |
+| sequencer flow | `flow/` | the stock OpenROAD flow on sky130hd at 40 MHz, slow and fast corners with a 5% derate; `flow/gates_spice.tcl` turns its synthesis into SPICE |
+| ansvelo_model | `model/ansvelo_model.sv`, `model/ansvelo_detector.sv` | real-number model of the core: charge gain and decay, integrator poles, the VGA's gain, divider settling and poles at each code, baseline, rails, seeded noise |
 
-The gain-to-compensation map is `design/comp_map.tsv`; `design/comp_map.tcl` writes `design/comp_map.spice` from it. The ports of every cell are in the subcircuit lines of the netlists that `make` writes to `build/sch/`.
+The gain-to-compensation map is `design/comp_map.tsv`; `design/comp_map.tcl` writes both `design/comp_map.spice` and the sequencer's package `rtl/ansvelo_comp_map.sv` from it, so the benches and the logic hold one map. The ports of every cell are in the subcircuit lines of the netlists that `make` writes to `build/sch/`.
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md): pins, operating conditions, electrical characteristics over the four corners and mismatch, typical curves, the sequencer's timing, area, the response to SiPM-like sources and how to use the model.
 
 ## Results
 
