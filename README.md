@@ -73,11 +73,15 @@ The plot is from `make channel` (showcase bench, tt) on the schematic before the
 On a fresh machine with the SKY130 kit under `PDK_ROOT`:
 
 ```
-make               # netlists of the leaf cells and the compensation map
+make               # netlists of the leaf cells, the compensation map and the sequencer's RTL for d_cosim
+make gates         # the sequencer's gate-level netlist from the OpenROAD flow's synthesis, as SPICE
 make layout        # vga_amp drawn by layout/vga_amp.tcl: build/mag/vga_amp.mag and build/gds/vga_amp.gds
-make test          # tests of the benches' measurement code and the verification reports
+make test          # tests of the benches' measurement code, the parsers and the verification reports
 make channel       # the channel at typical: 0.2 pC at codes 0, 8, 16, 24 and 31, amplitudes and build/channel.png
 make layout_picture  # doc/vga_amp_layout.png from the GDS
+make datasheet_plots # the datasheet's curves in doc/ from one signoff sim at the four corners (about 20 min on 3 cores)
+make area          # the channel's area: vga_amp drawn, the other cells estimated
+make sweeps        # the model's records too long for CI (doc/verification.md)
 make crossings     # each block's shortest bench and pulse at the five crossings outside CI (about 20 min on 3 cores)
 make mismatch      # 50 mismatch samples of linearity (ss_cold, ff_hot_low) and gain (tt): mean, sigma, worst
 ```

@@ -1,0 +1,173 @@
+# Ansvelo charge channel: datasheet
+
+Ansvelo is a power-gated charge channel for photomultiplier and SiPM readout chips on SKY130, built from 1.8 V devices. A detector pulse drawn from IN is integrated on a 2 pF MIM capacitor by a two-stage Miller integrator with a 1 us triode decay. A 5-bit non-inverting VGA (gain 2 to 6) amplifies it into the 5 pF sampling capacitor of an analog memory. A sequencer on a 40 MHz clock powers the channel up and down, holds its reset and clamp while the biases settle, and sets the VGA's compensation from its gain code. At gain code 31 the channel gives 3 mV/fC: 1.2 V above a 0.25 V baseline for 0.4 pC. It is ready within 3 us of enable.
+
+The VGA's op-amp has a rail-to-rail class-AB output and a 3-bit switched nulling-resistor Miller compensation. Low gain codes, whose loop has the most feedback, switch in the most compensation. This holds the risetime within 16 to 25 ns and the overshoot at zero over all 32 codes and four corners.
+
+Every figure below names the run that made it and says what was simulated. *Extracted* means that the VGA op-amp is its extracted layout (Magic, capacitance only) and the other leaf cells are their schematics with estimated wire loads; signoff labels such runs "schematic". *Model* means the real-number model with parameters from block simulations at that corner. *Gate level* means the sequencer as its synthesised netlist of sky130_fd_sc_hd cells in ngspice. *RTL* means the sequencer's SystemVerilog in Icarus.
+
+## Block diagram
+
+```
+                       +-------------------------------- ansvelo_channel ----------------------------------+
+                       |        10 pF (source)   2 pF MIM || triode nfet || 50k + reset nfet              |
+ detector --> IN ------+--------------------+---------||--------------+                                   |
+                       |                    |                         |                                   |
+                       |                    +--(-) int_amp --- VINT --+--(+) vga_amp --+----------------- OUT --> 5 pF
+                       |       VBASE_INT ------(+)                         (-) --+-- Rf -+                |
+                       |                                                         |                        |
+                       |                                  fixed leg + 5 switched legs (G) -- VBASE_VGA    |
+                       |                                  Miller branches (C) in vga_amp                  |
+ IREF (10 uA) ---------+--> bias: mirrors, VBASE_INT filter, VBASE_VGA buffer, VGATE string, power-down   |
+                       |                                                                                   |
+ CLK, EN, GAIN[4:0] ---+--> ansvelo_seq (sky130_fd_sc_hd, VDDD) --> EN_A, RST, CLAMP, G[4:0], C[2:0]      |
+ READY <---------------+----                                                                               |
+                       +-----------------------------------------------------------------------------------+
+```
+
+| Level | File | Contents |
+|---|---|---|
+| ansvelo_channel | `design/ansvelo_channel.spice` | the analog core and the sequencer's gate-level netlist, with the control lines' wire loads |
+| ansvelo_core | `design/ansvelo_core.spice` | bias, integrator and VGA, with the wire loads between them |
+| integrator, vga | `design/integrator.spice`, `design/vga.spice` | int_amp with int_fb; vga_amp with vga_fb |
+| bias, int_amp, int_fb, vga_amp, vga_fb | `design/*.sch` | the leaf cells (xschem) |
+| vga_amp layout | `layout/vga_amp.tcl`, `layout/draw.tcl` | the op-amp drawn in Magic |
+| ansvelo_seq | `rtl/ansvelo_seq.sv`, `rtl/ansvelo_comp_map.sv` | the sequencer and its generated compensation map |
+| ansvelo_model | `model/ansvelo_model.sv`, `model/ansvelo_detector.sv` | the real-number model of the core and the detector |
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDDA, VSSA | supply | analog | 1.71 to 1.89 V |
+| VDDD, VSSD | supply | logic | the sequencer's supply, at the same voltage as VDDA |
+| IREF | input | analog | 10 uA reference current into the pin. It must be present when EN rises: the count that releases reset does not check the bias |
+| IN | input | analog | summing node of the integrator. The detector draws its charge out of IN; a positive charge gives a positive pulse at OUT. The pin rests at VBASE_INT, 0.25 V |
+| OUT | output | analog | into the 5 pF sampling capacitor. 0.25 V baseline, 3 mV/fC at code 31. Held at VBASE_VGA while CLAMP is high, and low through an nfet in power-down |
+| CLK | input | logic | 40 MHz |
+| EN | input | logic | enable, asynchronous. Low powers the analog down at once and resets the sequencer without a clock |
+| GAIN[4:0] | input | logic | gain code, synchronous to CLK. Gain 2.0 + 0.134 per code; code 31 gives 6.19 |
+| READY | output | logic | high when a pulse will be measured within 1% of its steady-state amplitude |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.71 | 1.8 | 1.89 | V |
+| Temperature | -20 | 27 | 85 | C |
+| IREF | | 10 | | uA |
+| CLK | | 40 | | MHz |
+| Detector source capacitance (specified) | | 10 | | pF |
+| Detector pulse (specified) | | 2 ns rise, 5 ns exponential fall | | |
+| Charge at code 31 (full scale) | 0.02 | | 0.4 | pC |
+| Load on OUT | | 5 | | pF |
+
+The four corners of the sign-off are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, low resistance and capacitance), ff_hot (ff, 1.89 V, 85 C, high resistance and capacitance) and ff_hot_low (ff, 1.71 V, 85 C, low resistance and capacitance). VDDD follows VDDA at each.
+
+## Electrical characteristics
+
+ELECTRICAL_TABLE
+
+## Typical curves
+
+Made by `make datasheet_plots`: one `signoff sim` of the benches showcase, pulse, linearity, wakeup, noise_spectrum, overload and sipm at the four corners with no mismatch samples, then `doc/plots.tcl`. Extracted (vga_amp extracted, other cells schematic).
+
+![OUT for 0.2 pC at five codes](channel_pulses.png)
+
+OUT for 0.2 pC at codes 0, 8, 16, 24 and 31, 3 us after enable, tt (showcase).
+
+![Charge gain and risetime against the gain code](gain_risetime.png)
+
+Charge gain and 10 to 90% risetime for 0.2 pC at every code and corner (pulse). The saw-tooth in the risetime follows the compensation code: each step of the map switches in another Miller branch, which slows the loop, and the rising gain within a step speeds it up again.
+
+![Residual from the least-squares line at code 31](inl.png)
+
+Residuals of the amplitude from the least-squares line through 10 charges from 0.02 to 0.4 pC at code 31 (linearity). The largest is at 0.4 pC at ff_hot_low, where OUT peaks within about 0.2 V of the 1.71 V supply.
+
+![Output noise density with each block's share](noise_spectrum.png)
+
+Output noise density at code 31, tt, with the integrator's input pair, the rest of the integrator, the VGA and the bias block's share (noise_spectrum, .noise with each device's density).
+
+![Wake-up from power-down](wakeup.png)
+
+WAKEUP_CAPTION
+
+![Overload recovery](overload.png)
+
+OUT for 1.2 pC and 4 pC at code 31 (3 and 10 times full scale), tt (overload).
+
+![SiPM-like sources](sipm.png)
+
+OUT for 0.2 pC at code 31 from sources with slower falls behind more capacitance, tt (sipm).
+
+![The VGA op-amp as drawn](vga_amp_layout.png)
+
+The VGA op-amp as drawn by `layout/vga_amp.tcl`, from its GDS (`make layout_picture`).
+
+## Sequencer timing
+
+The sequencer `rtl/ansvelo_seq.sv` runs on CLK at 40 MHz (25 ns). Times after EN depend on where EN falls between clock edges, by up to one period.
+
+| Event | Clocks | Time | Run |
+|---|---|---|---|
+| EN rises: EN_A rises, the biases start | none | one gate delay | RTL (EN_A is EN) |
+| State reset released through the two-flop synchroniser | 2 to 3 edges after EN | 50 to 75 ns | seq_bench (RTL) |
+| RST and CLAMP fall together | 88 after the release | 2.225 to 2.25 us after EN; 2.233 us (RTL through d_cosim, wakeup, tt), 2.238 us (gate level, seq_gates, tt) | wakeup, seq_gates |
+| READY rises | 8 after RST and CLAMP | 2.425 to 2.45 us after EN; 2.433 us (RTL, wakeup, tt), 2.438 us (gate level, seq_gates, tt) | wakeup, seq_gates |
+| Biases settled within 1 mV | | BIAS_SETTLE | wakeup |
+| First pulse read within 1% of steady state | | 3 us after EN (the wake-up row) | wakeup |
+| GAIN changes while enabled: G and C move | the next edge | | seq_bench (RTL) |
+| CLAMP held after a gain change, READY low | 16 | 400 ns | seq_bench (RTL) |
+| READY back after the clamp opens | 8 | 200 ns (600 ns after the change) | seq_bench (RTL) |
+| EN falls: EN_A low, RST and CLAMP high, READY low | none, the clock may be stopped | one gate and one flip-flop reset delay | seq_bench (RTL) |
+| An EN glitch shorter than a clock period, or a drop during the count | | restarts the whole sequence | seq_bench (RTL) |
+
+READY is never high while RST or CLAMP is (checked at every clock edge of the seq_bench run). GAIN must meet the clock's setup and hold: the flow times it with a 1 to 5 ns input delay. The routed sequencer has no routing or antenna violation and a worst slack of SLACK_SLOW ns at the slow corner (ss, 100 C, 1.60 V) and SLACK_FAST ns at the fast corner (ff, -40 C, 1.95 V), with a 5% derate (seq_flow); the worst is the removal check of the synchroniser's output at the flip-flops' clear pins. The flow's `make lvs` fails as installed and is not run.
+
+## Area
+
+`make area` (layout/area.tcl): vga_amp is drawn, and the other cells are estimated from their netlists. A MIM capacitor counts as its units at the drawn pitch, each unit's side plus the 2.65 um that vga_amp's Miller array leaves between plates. MOSFETs and resistors count as their channel and body areas times 10.5, the ratio that vga_amp shows once its MIM array is taken out; that ratio carries diffusions, contacts, guard rings and wiring. The sequencer's area is the routed block's (seq_flow).
+
+| Cell | MIM (um2) | MOSFET (um2) | Resistor (um2) | Area (um2) | How |
+|---|---|---|---|---|---|
+| vga_amp | 2581 | 1763 | 536 | 26723 | drawn (136.0 by 196.4 um) |
+| bias | 149405 | 1168 | 2155 | 184299 | estimated |
+| int_amp | 2458 | 2222 | 433 | 30337 | estimated |
+| int_fb | 1164 | 13 | 76 | 2108 | estimated |
+| vga_fb | 8555 | 7 | 2087 | 30550 | estimated |
+| ansvelo_seq | | | | 6400 | routed block of 80 by 80 um, 1515 um2 of cells (seq_flow) |
+| channel | | | | about 280400 | |
+
+The bias block's figure is mostly the VBASE_VGA decoupling capacitor: 130 units of 30 by 30 um, about 234 pF and 138600 um2 at the drawn pitch (design review, finding 18). It keeps the impedance that the VGA's legs see within about 40 ohm up to 20 MHz. A VBASE_VGA buffer with more loop gain at 20 MHz would need less of it; that is left for a later revision. On a 64-channel chip, the channel as estimated here takes about 18 mm2, of which the VBASE_VGA decoupling capacitors take about 8.9 mm2. The MIM capacitors sit on metal3 and metal4 and may lie over devices, which this estimate does not count on.
+
+## Response to a SiPM
+
+A SiPM gives a current that falls in tens of nanoseconds behind tens to hundreds of picofarads. The sipm bench (extracted, tt) gives 0.2 pC at code 31 from a source with a 2 ns rise and an exponential fall of tau behind Csource. The ballistic deficit is the amplitude's shortfall against the same charge arriving at once. That reference is estimated from the first case, divided by the first-order deficit of a 5 ns fall on the 1 us decay (2.6%). The first-order deficit, (tau / tau_d)^(tau / (tau_d - tau)) with tau_d = 1 us, is given beside each case.
+
+| Fall tau | Csource | Amplitude | Risetime 10 to 90% | Ballistic deficit | First-order deficit |
+|---|---|---|---|---|---|
+| 5 ns | 10 pF | 595.0 mV | 19.2 ns | 2.6% (reference) | 2.6% |
+| 20 ns | 33 pF | 575.6 mV | 49.5 ns | 5.8% | 7.7% |
+| 50 ns | 100 pF | 535.1 mV | 112.0 ns | 12.4% | 14.6% |
+| 100 ns | 300 pF | 473.3 mV | 228.8 ns | 22.5% | 22.6% |
+
+The deficit follows the first-order figure within about 2 points: the channel's own poles and the larger source capacitance, which lowers the integrator loop's feedback factor from 0.17 to 0.007, take a little of it back. The gain stays linear, so the deficit is a fixed factor for one source shape, and a calibration with the detector's own pulse removes it. The decay time constant trades pile-up against deficit: a longer decay would reduce the deficit and raise pile-up.
+
+## Using the model
+
+The model is `model/ansvelo_model.sv` with the detector `model/ansvelo_detector.sv`. It integrates the core's equations in real numbers on a fixed 0.25 ns step by the trapezoidal rule:
+
+- the detector current charges Cf (the charge gain is 1/Cf), which the triode discharges with its decay time constant, or the reset path while RST is high;
+- VINT follows through the integrator loop's two poles;
+- the VGA takes VINT to its closed-loop gain at the code, with the bias block in place, through the settling of its compensated divider and the two poles of its loop at the code's compensation code;
+- OUT stays within the rails that the VGA reaches, is held at its baseline while CLAMP is high and low while EN_A is low;
+- the output noise is a seeded first-order sequence, sized from .noise at codes 0 and 31.
+
+Its ports are EN_A, RST, CLAMP, G[4:0], C[2:0] (logic), I_IN (real, amperes, drawn out of the summing node) and OUT (real, volts), so it sits under the sequencer as the core does. Its parameters come from block simulations at one corner: `signoff sim signoff/ansvelo.toml model --corner CORNER` (`benches/model.tcl`) runs the core's AC, noise and DC analyses, writes `ansvelo_model.params` in its run folder, runs the model and the transistors for 0.2 pC at code 16, and prints the agreement. Pass the file to a simulation with `+ansvelo_params=PATH`; without it the model uses its built-in tt values. `+ansvelo_seed=N` seeds the noise and `+ansvelo_noise=0` turns it off. Icarus needs `-g2012` and the compensation map package:
+
+```
+iverilog -g2012 -o sim rtl/ansvelo_comp_map.sv model/ansvelo_detector.sv model/ansvelo_model.sv YOUR_BENCH.sv
+vvp -n sim +ansvelo_params=build/signoff/ansvelo.sim.model/spec/model/tt/ansvelo_model.params
+```
+
+`benches/model_pulse.sv` is a one-pulse top (+code, +charge, +stop, +record), and `benches/seq_bench.sv` runs the sequencer around the model. Agreement with the transistors for 0.2 pC at code 16 (the model_agreement row): MODEL_AGREEMENT. The model's code-31 gain follows the transistors' to within MODEL_GAIN_DIFF, and the planted decay fault moves it to 2.24 mV/fC at ff_hot (model bench under the fault, below the 2.4 mV/fC floor). It does not model the integrator's own saturation, mismatch, or the supply and temperature inside a run.
