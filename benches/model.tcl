@@ -1,6 +1,6 @@
-# Model bench: the real-number model's parameters from AC and noise runs of the analog core and a
-# DC sweep of the VGA at the corner, the model in Icarus from them, and its code-16 amplitude
-# against the transistors.
+# Model bench: the real-number model's parameters from AC and noise runs of the analog core and
+# DC sweeps of the VGA and the integrator at the corner, the model in Icarus from them, and its
+# code-16 amplitude against the transistors.
 # The tests source it for its procedures. Run as a script, it is the bench.
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] measure.tcl]
@@ -9,8 +9,12 @@ namespace eval model {
     variable codes {}
     for {set code 0} {$code < 32} {incr code} { lappend codes $code }
     variable scalar_names {cf decay_tau reset_tau int_a1 int_a2 out_baseline rail_low rail_high
-        noise_rms_code0 noise_rms_code31 noise_corner}
+        noise_rms_code0 noise_rms_code31 noise_corner int_swing_low int_swing_high}
     variable code_names {vga_gain vga_gain_fast vga_settle vga_a1 vga_a2}
+    # the triode's current at 32 voltages across Cf, from -0.24 V in steps of 0.06 V (0 at step 4)
+    variable triode_first -0.24
+    variable triode_step 0.06
+    variable triode_points 32
 }
 
 # Every name that a parameter file holds, in the order written.
@@ -18,10 +22,12 @@ proc model::parameter_names {} {
     variable codes
     variable scalar_names
     variable code_names
+    variable triode_points
     set names $scalar_names
     foreach base $code_names {
         foreach code $codes { lappend names ${base}_$code }
     }
+    foreach step [measure::range 0 [expr {$triode_points - 1}]] { lappend names triode_current_$step }
     return $names
 }
 
@@ -144,6 +150,52 @@ proc model::least_squares {rows values} {
         lappend x [expr {[lindex $matrix $i $n] / [lindex $matrix $i $i] * [lindex $scales $i]}]
     }
     return $x
+}
+
+# VINT's excursions from VBASE_INT at both ends of its swing, from a sweep that drives the
+# integrator's input past both sides. Returns {low high}.
+proc model::int_swing {swings} {
+    if {[llength $swings] < 2} { error "integrator swing: fewer than two points" }
+    foreach value $swings {
+        if {![is_number $value]} { error "integrator swing: '$value' is no number" }
+    }
+    set low [tcl::mathfunc::min {*}$swings]
+    set high [tcl::mathfunc::max {*}$swings]
+    if {$low >= 0 || $high <= 0} { error "integrator swing: VINT does not swing to both sides of VBASE_INT" }
+    return [list $low $high]
+}
+
+# The triode's current at the model's 32 voltages across Cf, interpolated from a DC sweep of the
+# voltage across it (either direction) and its current. The sweep must cover every point, and the
+# current must rise through zero at rest.
+proc model::triode_currents {voltages currents} {
+    variable triode_first
+    variable triode_step
+    variable triode_points
+    if {[llength $voltages] != [llength $currents] || [llength $voltages] < 2} {
+        error "triode sweep: voltages and currents differ in length or are too few"
+    }
+    foreach value [concat $voltages $currents] {
+        if {![is_number $value]} { error "triode sweep: '$value' is no number" }
+    }
+    if {[lindex $voltages 0] > [lindex $voltages end]} {
+        set voltages [lreverse $voltages]
+        set currents [lreverse $currents]
+    }
+    set last [expr {$triode_first + ($triode_points - 1) * $triode_step}]
+    if {[lindex $voltages 0] > $triode_first + 1e-9 || [lindex $voltages end] < $last - 1e-9} {
+        error "triode sweep: [lindex $voltages 0] to [lindex $voltages end] V does not cover $triode_first to $last V"
+    }
+    set table {}
+    foreach step [measure::range 0 [expr {$triode_points - 1}]] {
+        set voltage [expr {min(max($triode_first + $step * $triode_step, [lindex $voltages 0]), [lindex $voltages end])}]
+        lappend table [measure::value_at $voltages $currents $voltage]
+    }
+    set rest [expr {round(-$triode_first / $triode_step)}]
+    if {[lindex $table [expr {$rest - 1}]] >= 0 || [lindex $table [expr {$rest + 1}]] <= 0} {
+        error "triode sweep: the current does not rise through zero at rest"
+    }
+    return $table
 }
 
 # A loop's closed-loop denominator 1 + a1 s + a2 s^2 must have its poles in the left half-plane.
@@ -391,9 +443,40 @@ wrdata rails.txt out_v
 .endc
 }
 
+    # VINT's swing with the integrator's input driven past both sides of VBASE_INT, and the triode's
+    # current with VINT held from just below VBASE_INT to past VDDA. The sources sit on a copy of
+    # VBASE_INT, so that no sweep current flows out of the bias block's filter.
+    set integrator {
+.include design/integrator.spice
+Vdda VDDA 0 {vdd}
+Vbench BENCH 0 {vdd}
+Iref BENCH IREF 10e-6
+Ven EN_A 0 {vdd}
+Vrst RST 0 0
+Xbias VDDA 0 IREF EN_A RST IB_INT IB_VGA VBASE_INT VBASE_VGA VGATE bias
+Ebase BASE 0 VBASE_INT 0 1
+Vinput IN BASE DC 0
+Xintegrator VDDA 0 EN_A IB_INT IN VBASE_INT VGATE RST VINT integrator
+Vtriode TRIODE_OUT BASE DC 0
+Xtriode VDDA 0 BASE TRIODE_OUT VGATE RST int_fb
+.control
+set wr_vecnames
+set wr_singlescale
+dc Vinput -0.1 0.1 0.1
+let int_swing = v(vint) - v(vbase_int)
+wrdata int_swing.txt int_swing
+destroy all
+dc Vtriode -0.27 1.68 0.01
+let triode_v = v(triode_out) - v(base)
+let triode_i = -i(Vtriode)
+wrdata triode.txt triode_v triode_i
+.endc
+}
+
     set start [clock milliseconds]
     set log [deck::run model_blocks $blocks]
     deck::run model_rails $rails
+    deck::run model_integrator $integrator
     set blocks_s [expr {([clock milliseconds] - $start) / 1000.0}]
 
     # parameters
@@ -416,6 +499,13 @@ wrdata rails.txt out_v
     set rails [dict get [measure::read_columns [file join $dir rails.txt] {out_v}] out_v]
     dict set params rail_low [tcl::mathfunc::min {*}$rails]
     dict set params rail_high [tcl::mathfunc::max {*}$rails]
+    lassign [int_swing [dict get [measure::read_columns [file join $dir int_swing.txt] {int_swing}] int_swing]] low high
+    dict set params int_swing_low $low
+    dict set params int_swing_high $high
+    set triode [measure::read_columns [file join $dir triode.txt] {triode_v triode_i}]
+    foreach step [measure::range 0 31] current [triode_currents [dict get $triode triode_v] [dict get $triode triode_i]] {
+        dict set params triode_current_$step $current
+    }
     foreach code {0 31} {
         dict set params noise_rms_code$code [deck::value $log noise_c$code]
     }
@@ -495,6 +585,12 @@ wrdata transistor_c16.txt v(out)
     measure::print_figure out_baseline_v [dict get $params out_baseline]
     measure::print_figure rail_low_v [dict get $params rail_low]
     measure::print_figure rail_high_v [dict get $params rail_high]
+    measure::print_figure int_swing_low_v [dict get $params int_swing_low]
+    measure::print_figure int_swing_high_v [dict get $params int_swing_high]
+    # the triode at rest against the AC fit's conductance, and its current at 1.02 V across Cf
+    set rest_conductance [expr {([dict get $params triode_current_5] - [dict get $params triode_current_3]) / 0.12}]
+    measure::print_figure triode_rest_over_ac [expr {$rest_conductance * [dict get $params decay_tau] / [dict get $params cf]}]
+    measure::print_figure triode_1v_ua [expr {[dict get $params triode_current_21] * 1e6}]
     measure::print_figure noise_c0_mv [expr {[dict get $params noise_rms_code0] * 1e3}]
     measure::print_figure noise_c31_mv [expr {[dict get $params noise_rms_code31] * 1e3}]
     measure::print_figure noise_corner_mhz [expr {[dict get $params noise_corner] * 1e-6}]

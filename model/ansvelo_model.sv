@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
 // Real-number model of the Ansvelo analog core, integrated by the trapezoidal rule on a fixed 0.25 ns
-// step. The detector current charges Cf, the triode discharges it, and VINT follows through the
-// integrator loop's poles. The VGA brings VINT to the closed-loop gain of its code through the settling
-// of its divider and its loop's poles, within the levels that OUT can reach. The parameters come
-// from the model bench's block simulations at one corner (+ansvelo_params=PATH), and the built-in
-// ones are typical.
+// step. The detector current charges Cf, the triode discharges it with the current of its DC sweep,
+// and VINT follows through the integrator loop's poles within its swing; past that swing the summing
+// node takes the rest of the charge. The VGA brings VINT to the closed-loop gain of its code through
+// the settling of its divider and its loop's poles, within the levels that OUT can reach. The
+// parameters come from the model bench's block simulations at one corner (+ansvelo_params=PATH),
+// and the built-in ones are typical.
 module ansvelo_model (
   input  logic       EN_A,   // analog enable; low: OUT held low, integrator and VGA reset
   input  logic       RST,    // integrator reset: VINT returns to its baseline
@@ -25,6 +26,15 @@ module ansvelo_model (
   localparam real CC_FIXED = 1.1e-12;
   localparam real CC_UNIT = 0.4e-12;
 
+  // the detector's source capacitance at the summing node, which takes the charge that Cf cannot
+  // once VINT stops at the end of its swing
+  localparam real SOURCE_CAP = 10e-12;
+
+  // voltages across Cf at which the triode's current is tabulated; 0 V is entry TRIODE_REST
+  localparam real TRIODE_FIRST = -0.24;
+  localparam real TRIODE_STEP = 0.06;
+  localparam integer TRIODE_REST = 4;
+
   // Typical values from the model bench at tt (signoff sim signoff/ansvelo.toml model --corner tt),
   // with vga_amp as its extracted layout and the other cells as schematics.
   real cf = 1.9744e-12;                  // integrator feedback capacitance, F: the charge gain is 1/Cf
@@ -38,6 +48,8 @@ module ansvelo_model (
   real noise_rms_code0 = 0.000281516;    // output noise at codes 0 and 31, 10 kHz to 50 MHz, V rms
   real noise_rms_code31 = 0.000849857;
   real noise_corner = 1.04887e+07;       // corner of the first-order noise spectrum, Hz
+  real int_swing_low = -0.243095;        // VINT's excursions from VBASE_INT at the ends of its swing, V
+  real int_swing_high = 1.54934;
 
   // by gain code
   // closed-loop gain, its divider settled (VBASE_VGA's buffer in place)
@@ -76,23 +88,33 @@ module ansvelo_model (
     4.05815e-18, 3.9705e-18, 4.1011e-18, 4.13605e-18, 4.3045e-18, 4.33595e-18, 4.35162e-18, 4.39091e-18
   };
 
-  localparam integer SCALARS = 11;
-  localparam integer PARAMS = SCALARS + 5 * 32;
+  // triode current with TRIODE_FIRST + k TRIODE_STEP across Cf, A
+  real triode_current [0:31] = '{
+    -5.72229e-07, -4.12452e-07, -2.63677e-07, -1.26116e-07, 0, 1.14381e-07, 2.16885e-07, 3.07503e-07,
+    3.8625e-07, 4.53164e-07, 5.08317e-07, 5.51827e-07, 5.83915e-07, 6.05092e-07, 6.16764e-07, 6.21919e-07,
+    6.23967e-07, 6.24865e-07, 6.25339e-07, 6.25637e-07, 6.25852e-07, 6.26022e-07, 6.26168e-07, 6.26297e-07,
+    6.26417e-07, 6.26529e-07, 6.26636e-07, 6.2674e-07, 6.26841e-07, 6.2694e-07, 6.27038e-07, 6.27134e-07
+  };
+
+  localparam integer SCALARS = 13;
+  localparam integer PARAMS = SCALARS + 6 * 32;
 
   logic [4:0] code = 5'd0;
   logic [2:0] comp = 3'd0;
   bit noise_on = 1;
   integer seed = 1;
 
-  // state: Cf's voltage u, VINT's excursion v, the divider's slow part w, OUT's excursion y
-  real u = 0.0, v = 0.0, v_rate = 0.0, w = 0.0, y = 0.0, y_rate = 0.0, noise = 0.0;
+  // state: the charge on Cf and the summing node, VINT's excursion v towards int_target, the
+  // divider's slow part w, OUT's excursion y
+  real charge = 0.0, int_target = 0.0, v = 0.0, v_rate = 0.0, w = 0.0, y = 0.0, y_rate = 0.0, noise = 0.0;
   real current = 0.0;
 
   // Parameter names, in the order that the bench writes them.
   function automatic string param_name(input integer index);
     string names [0:SCALARS-1] = '{"cf", "decay_tau", "reset_tau", "int_a1", "int_a2",
-      "out_baseline", "rail_low", "rail_high", "noise_rms_code0", "noise_rms_code31", "noise_corner"};
-    string tables [0:4] = '{"vga_gain", "vga_gain_fast", "vga_settle", "vga_a1", "vga_a2"};
+      "out_baseline", "rail_low", "rail_high", "noise_rms_code0", "noise_rms_code31", "noise_corner",
+      "int_swing_low", "int_swing_high"};
+    string tables [0:5] = '{"vga_gain", "vga_gain_fast", "vga_settle", "vga_a1", "vga_a2", "triode_current"};
     if (index < SCALARS) return names[index];
     return $sformatf("%s_%0d", tables[(index - SCALARS) / 32], (index - SCALARS) % 32);
   endfunction
@@ -112,11 +134,14 @@ module ansvelo_model (
       8: noise_rms_code0 = value;
       9: noise_rms_code31 = value;
       10: noise_corner = value;
-      11: vga_gain[entry] = value;
-      12: vga_gain_fast[entry] = value;
-      13: vga_settle[entry] = value;
-      14: vga_a1[entry] = value;
-      15: vga_a2[entry] = value;
+      11: int_swing_low = value;
+      12: int_swing_high = value;
+      13: vga_gain[entry] = value;
+      14: vga_gain_fast[entry] = value;
+      15: vga_settle[entry] = value;
+      16: vga_a1[entry] = value;
+      17: vga_a2[entry] = value;
+      18: triode_current[entry] = value;
     endcase
   endtask
 
@@ -147,6 +172,10 @@ module ansvelo_model (
       if (!seen[k]) $fatal(1, "ansvelo_model: %s has no value for %s", path, param_name(k));
   endtask
 
+  function automatic real clip(input real x, input real low, input real high);
+    return (x > high) ? high : (x < low) ? low : x;
+  endfunction
+
   // One step of tau x' = x_in - x by the trapezoidal rule, with the input at both ends of the step.
   task automatic lag_step(inout real x, input real in_start, input real in_end, input real tau);
     real k;
@@ -164,8 +193,31 @@ module ansvelo_model (
     rate = rate_end;
   endtask
 
+  // Cf's voltage for a charge. Past VINT's swing the summing node moves too, and the source's
+  // capacitance in series with Cf takes the rest.
+  function automatic real cf_voltage(input real q);
+    if (q > cf * int_swing_high) return int_swing_high + (q - cf * int_swing_high) / (cf + SOURCE_CAP);
+    if (q < cf * int_swing_low) return int_swing_low + (q - cf * int_swing_low) / (cf + SOURCE_CAP);
+    return q / cf;
+  endfunction
+
+  // The triode's current with x across Cf: the DC sweep's, interpolated and carried on straight past
+  // its ends, scaled so that its conductance at rest is the AC fit's Cf/decay_tau.
+  function automatic real triode(input real x);
+    real position, rest, swept;
+    integer k;
+    position = (x - TRIODE_FIRST) / TRIODE_STEP;
+    k = $rtoi($floor(position));
+    if (k < 0) k = 0;
+    if (k > 30) k = 30;
+    swept = triode_current[k] + (position - k) * (triode_current[k + 1] - triode_current[k]);
+    rest = (triode_current[TRIODE_REST + 1] - triode_current[TRIODE_REST - 1]) / (2.0 * TRIODE_STEP);
+    return (swept - triode_current[TRIODE_REST]) * cf / (decay_tau * rest);
+  endfunction
+
   task automatic power_down();
-    u = 0.0;
+    charge = 0.0;
+    int_target = 0.0;
     v = 0.0;
     v_rate = 0.0;
     w = 0.0;
@@ -176,7 +228,7 @@ module ansvelo_model (
   endtask
 
   task automatic step();
-    real current_start, u_start, v_start, vga_start, vga_end, tau, stretch, sigma, hold;
+    real current_start, int_start, v_start, vga_start, vga_end, stretch, sigma, hold;
     current_start = current;
     current = I_IN;
     if (EN_A !== 1'b1) begin
@@ -186,14 +238,23 @@ module ansvelo_model (
     if (!$isunknown(G)) code = G;
     if (!$isunknown(C)) comp = C;
 
-    // Cf charged by the detector with 1/Cf, discharged by the triode (Rf Cf) or the reset switch
-    tau = (RST === 1'b1) ? reset_tau : decay_tau;
-    u_start = u;
-    lag_step(u, current_start * tau / cf, current * tau / cf, tau);
+    // Cf charged by the detector, discharged by the reset switch with its time constant, or else by
+    // the triode. The triode's current is taken at the start of the step: the step is 4000 times
+    // shorter than the decay, so the forward step errs by about 1e-4 of it.
+    if (RST === 1'b1)
+      lag_step(charge, current_start * reset_tau, current * reset_tau, reset_tau);
+    else
+      charge = charge + H * ((current_start + current) / 2.0 - triode(cf_voltage(charge)));
 
-    // VINT behind the integrator loop's pair of poles
+    // VINT behind the integrator loop's pair of poles, within its swing
+    int_start = int_target;
+    int_target = clip(charge / cf, int_swing_low, int_swing_high);
     v_start = v;
-    pair_step(v, v_rate, u_start, u, int_a1, int_a2);
+    pair_step(v, v_rate, int_start, int_target, int_a1, int_a2);
+    if (v > int_swing_high || v < int_swing_low) begin
+      v = clip(v, int_swing_low, int_swing_high);
+      v_rate = 0.0;
+    end
 
     // The divider's gain: vga_gain_fast at once, vga_gain after its settling time constant
     vga_start = vga_gain_fast[code] * v_start + (vga_gain[code] - vga_gain_fast[code]) * w;

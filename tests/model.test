@@ -5,13 +5,17 @@ source [file join $::root benches model.tcl]
 
 # parameter file
 set params [model::read_params [case_path model_params_good.txt]]
-check "every parameter read" {dict size $params} 171
+check "every parameter read" {dict size $params} 205
 check_near "scalar read back" {dict get $params cf} 2e-12 1e-24
 check_near "last scalar read back" {dict get $params noise_corner} 1e7 1e-3
 check_near "gain at code 0" {dict get $params vga_gain_0} 2.0 1e-9
 check_near "gain at code 31" {dict get $params vga_gain_31} 6.0 1e-9
 check_near "fast gain at code 16, not code 15's" {dict get $params vga_gain_fast_16} [expr {0.96 * (2 + 64.0 / 31)}] 1e-6
-check_near "last entry of the last table" {dict get $params vga_a2_31} 3e-18 1e-30
+check_near "last entry of the last code table" {dict get $params vga_a2_31} 3e-18 1e-30
+check_near "integrator swing, low end" {dict get $params int_swing_low} -0.25 1e-12
+check_near "integrator swing, high end" {dict get $params int_swing_high} 1.55 1e-12
+check_near "triode current at rest" {dict get $params triode_current_4} 0.0 1e-18
+check_near "triode current at the last point" {dict get $params triode_current_31} 3.24e-6 1e-15
 
 set written [file join [file dirname [case_path model_params_good.txt]] .. .. build model_params_written.txt]
 file mkdir [file dirname $written]
@@ -123,6 +127,43 @@ check_near "VGA with one pole: the zero" {expr {[dict get $fit gain_fast] * [dic
 check_error "VGA with no gain" {model::fit_vga $freqs [lmap p [vga_response $freqs 4.18 4.0 30e-9 5.4e-9 3e-18] {
     list [expr {-[lindex $p 0]}] [expr {-[lindex $p 1]}]
 }]} "*no positive gain*"
+
+# integrator swing: the ends of the sweep, in either order
+check "integrator swing" {model::int_swing {1.55 0.0 -0.248}} {-0.248 1.55}
+check "integrator swing, other order" {model::int_swing {-0.248 0.0 1.55}} {-0.248 1.55}
+check_error "integrator that never swings low" {model::int_swing {0.3 0.1 1.55}} "*does not swing to both sides*"
+check_error "integrator swing of one point" {model::int_swing {1.55}} "*fewer than two*"
+check_error "integrator swing not a number" {model::int_swing {-0.2 nan 1.5}} "*'nan' is no number*"
+
+# Triode: a square-law nfet, I = k (Vov x - x^2 / 2) up to x = Vov and k Vov^2 / 2 past it, with
+# k = 2.8 uA/V^2 and Vov = 0.72 V (2 uS at rest, 0.73 uA saturated), swept every 0.01 V.
+proc square_law {x} {
+    set k 2.8e-6
+    set vov 0.72
+    if {$x > $vov} { return [expr {$k * $vov * $vov / 2.0}] }
+    return [expr {$k * ($vov * $x - $x * $x / 2.0)}]
+}
+set sweep {}
+for {set k -27} {$k <= 168} {incr k} { lappend sweep [expr {$k * 0.01}] }
+set law [lmap x $sweep {square_law $x}]
+set table [model::triode_currents $sweep $law]
+check "triode: 32 points" {llength $table} 32
+check_near "triode: zero at rest" {lindex $table 4} 0.0 1e-15
+check_near "triode: at -0.24 V" {lindex $table 0} [square_law -0.24] 1e-12
+check_near "triode: at 0.36 V" {lindex $table 10} [square_law 0.36] 1e-12
+check_near "triode: saturated at 1.62 V" {lindex $table 31} [square_law 1.62] 1e-12
+# a sweep between the points: 0.30 V lies halfway between 0.2975 and 0.3025
+set coarse {}
+for {set k -49} {$k <= 337} {incr k} { lappend coarse [expr {$k * 0.005 - 0.0025}] }
+check_near "triode: interpolated" {lindex [model::triode_currents $coarse [lmap x $coarse {square_law $x}]] 9} \
+    [expr {([square_law 0.2975] + [square_law 0.3025]) / 2.0}] 1e-15
+check "triode: swept downwards" {model::triode_currents [lreverse $sweep] [lreverse $law]} $table
+check_error "triode: sweep too short" {model::triode_currents [lrange $sweep 0 150] [lrange $law 0 150]} "*does not cover*"
+check_error "triode: current of the wrong sign" {
+    model::triode_currents $sweep [lmap i $law {expr {-$i}}]
+} "*does not rise through zero*"
+check_error "triode: lengths differ" {model::triode_currents $sweep [lrange $law 1 end]} "*differ in length*"
+check_error "triode: garbled current" {model::triode_currents $sweep [lreplace $law 5 5 1e-6A]} "*'1e-6A' is no number*"
 
 # rms about the mean
 check_near "rms of a square wave" {model::rms {1.0 -1.0 1.0 -1.0}} 1.0 1e-12
