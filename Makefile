@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 LEAF_CELLS := $(basename $(notdir $(wildcard design/*.sch)))
 NETLISTS := $(LEAF_CELLS:%=build/sch/%.spice)
 
-.PHONY: all netlists clean test channel layout layout_picture crossings mismatch datasheet_plots area
+.PHONY: all netlists clean test channel layout layout_picture crossings mismatch sweeps datasheet_plots area
 
 all: netlists design/comp_map.spice
 
@@ -97,6 +97,26 @@ mismatch: layout
 	tclsh verify/mismatch.tcl build/verify/mismatch/spec/values.csv $(SAMPLES) >build/verify/mismatch.txt 2>&1; \
 	report=$$?; cat build/verify/mismatch.txt; \
 	exit $$(( $$(cat build/verify/mismatch.status) || report ))
+
+# Records too long for CI, made with the real-number model (verify/sweeps.tcl): the model bench's
+# parameters at each corner, the transistors' overload and noise spectrum at tt, then the model
+# in Icarus at each corner, VERIFY_JOBS corners at once. Every step's log stays under build/verify;
+# what the target prints is the report, also written to build/verify/sweeps.md. A run that fails
+# fails the target; a figure beyond a limit is recorded in the report's failures.
+SWEEP_CORNERS := tt ss_cold ff_hot ff_hot_low
+comma := ,
+sweeps: layout
+	@mkdir -p build/verify
+	@rm -rf build/verify/sweeps; rm -f build/verify/sweeps_*.status; \
+	step() { name=$$1; shift; start=$$(date +%s); "$$@" >build/verify/$$name.log 2>&1; \
+	  printf '%s %s %s\n' $$? $$(( $$(date +%s) - start )) "$$*" >build/verify/$$name.status; }; \
+	step sweeps_params signoff sim -j $(VERIFY_JOBS) --out build/verify/sweeps_params signoff/ansvelo.toml model \
+	  --corner $(subst $() ,$(comma),$(SWEEP_CORNERS)); \
+	step sweeps_transistors signoff sim -j $(VERIFY_JOBS) --out build/verify/sweeps_transistors signoff/ansvelo.toml \
+	  overload noise_spectrum --corner tt; \
+	step sweeps_model sh -c 'echo $(SWEEP_CORNERS) | xargs -n 1 -P $(VERIFY_JOBS) tclsh verify/sweeps.tcl corner build/verify'; \
+	tclsh verify/sweeps.tcl report build/verify $(subst $() ,$(comma),$(SWEEP_CORNERS)) >build/verify/sweeps.md 2>&1; \
+	status=$$?; cat build/verify/sweeps.md; exit $$status
 
 clean:
 	rm -rf build

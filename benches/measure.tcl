@@ -554,3 +554,146 @@ proc measure::peak {times values t0} {
     set t90 [rising_cross $times $values [expr {$baseline + 0.9 * $amplitude}] $t10]
     return [dict create baseline $baseline amplitude $amplitude peak_time $ttop rise [expr {$t90 - $t10}]]
 }
+
+# Discrete Fourier transform of re + j im by radix-2 decimation in time; the length must be a
+# power of two. Returns {re im}.
+proc measure::fft {re im} {
+    set n [llength $re]
+    if {$n < 2 || ($n & ($n - 1)) != 0 || [llength $im] != $n} {
+        error "fft: the length must be a power of two, with as many imaginary parts"
+    }
+    # bit-reversed order
+    set j 0
+    for {set i 0} {$i < $n - 1} {incr i} {
+        if {$i < $j} {
+            set t [lindex $re $i]; lset re $i [lindex $re $j]; lset re $j $t
+            set t [lindex $im $i]; lset im $i [lindex $im $j]; lset im $j $t
+        }
+        set k [expr {$n >> 1}]
+        while {$k <= $j} {
+            set j [expr {$j - $k}]
+            set k [expr {$k >> 1}]
+        }
+        set j [expr {$j + $k}]
+    }
+    # butterflies
+    set pi [expr {acos(-1)}]
+    for {set size 2} {$size <= $n} {set size [expr {$size * 2}]} {
+        set half [expr {$size / 2}]
+        set angle [expr {-2.0 * $pi / $size}]
+        for {set m 0} {$m < $half} {incr m} {
+            set wr [expr {cos($angle * $m)}]
+            set wi [expr {sin($angle * $m)}]
+            for {set a $m} {$a < $n} {incr a $size} {
+                set b [expr {$a + $half}]
+                set br [lindex $re $b]
+                set bi [lindex $im $b]
+                set tr [expr {$wr * $br - $wi * $bi}]
+                set ti [expr {$wr * $bi + $wi * $br}]
+                set ar [lindex $re $a]
+                set ai [lindex $im $a]
+                lset re $b [expr {$ar - $tr}]
+                lset im $b [expr {$ai - $ti}]
+                lset re $a [expr {$ar + $tr}]
+                lset im $a [expr {$ai + $ti}]
+            }
+        }
+    }
+    return [list $re $im]
+}
+
+# Averaged periodogram (Welch) of a record sampled every 'interval' seconds: segments of 'length'
+# samples (a power of two), overlapping by half, each less its mean and under a Hann window.
+# Returns a dict: frequency (Hz, from the first bin to the last below Nyquist), density (one-sided,
+# V/rtHz) and segments (how many were averaged). A sine of amplitude A integrates to A/sqrt(2).
+proc measure::periodogram {values interval length} {
+    if {$interval <= 0} { error "periodogram: the sample interval must be positive" }
+    if {$length < 4 || ($length & ($length - 1)) != 0} { error "periodogram: segment length $length is no power of two" }
+    set count [llength $values]
+    if {$count < $length} { error "periodogram: $count samples, fewer than one segment of $length" }
+    foreach v $values {
+        if {![string is double -strict $v]} { error "periodogram: '$v' is no number" }
+    }
+    set pi [expr {acos(-1)}]
+    set window {}
+    set window_power 0.0
+    for {set i 0} {$i < $length} {incr i} {
+        set w [expr {0.5 - 0.5 * cos(2.0 * $pi * $i / $length)}]
+        lappend window $w
+        set window_power [expr {$window_power + $w * $w}]
+    }
+    set bins [expr {$length / 2}]
+    set power [lrepeat $bins 0.0]
+    set zeros [lrepeat $length 0.0]
+    set segments 0
+    for {set first 0} {$first + $length <= $count} {incr first [expr {$length / 2}]} {
+        set segment [lrange $values $first [expr {$first + $length - 1}]]
+        set mean [expr {[tcl::mathop::+ {*}$segment] / double($length)}]
+        lassign [fft [lmap v $segment w $window {expr {($v - $mean) * $w}}] $zeros] re im
+        for {set k 1} {$k < $bins} {incr k} {
+            lset power $k [expr {[lindex $power $k] + [lindex $re $k] ** 2 + [lindex $im $k] ** 2}]
+        }
+        incr segments
+    }
+    set rate [expr {1.0 / $interval}]
+    set scale [expr {2.0 / ($rate * $window_power * $segments)}]
+    set frequencies {}
+    set densities {}
+    for {set k 1} {$k < $bins} {incr k} {
+        lappend frequencies [expr {$k * $rate / $length}]
+        lappend densities [expr {sqrt([lindex $power $k] * $scale)}]
+    }
+    return [dict create frequency $frequencies density $densities segments $segments]
+}
+
+# rms density of the bins from f/ratio to f*ratio: the square root of their mean power.
+proc measure::band_density {frequencies densities f ratio} {
+    if {$ratio <= 1} { error "band density: the ratio must exceed 1" }
+    set sum 0.0
+    set count 0
+    foreach x $frequencies d $densities {
+        if {$x >= $f / $ratio && $x <= $f * $ratio} {
+            set sum [expr {$sum + $d * $d}]
+            incr count
+        }
+    }
+    if {$count == 0} { error "band density: no bin from [expr {$f / $ratio}] to [expr {$f * $ratio}] Hz" }
+    return [expr {sqrt($sum / $count)}]
+}
+
+# Positive pulses arriving at the given times, each perhaps on the tail of the one before. The
+# baseline is the mean before the first arrival. For each arrival: start (the level at its
+# arrival), peak (the highest point in the 'window' after it, and before the next arrival), and
+# the amplitude both ways, from_baseline (peak less the baseline) and from_start (peak less start).
+proc measure::pileup {times values arrivals window} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "pile-up: times and values differ in length or are too few"
+    }
+    if {[llength $arrivals] == 0} { error "pile-up: no arrivals" }
+    if {$window <= 0} { error "pile-up: the window must be positive" }
+    foreach a [lrange $arrivals 0 end-1] b [lrange $arrivals 1 end] {
+        if {$b <= $a} { error "pile-up: the arrivals must rise" }
+    }
+    set sum 0.0
+    set count 0
+    foreach t $times v $values {
+        if {$t < [lindex $arrivals 0]} { set sum [expr {$sum + $v}]; incr count }
+    }
+    if {$count == 0} { error "pile-up: no samples before the first pulse" }
+    set baseline [expr {$sum / $count}]
+    set pulses {}
+    foreach arrival $arrivals next [concat [lrange $arrivals 1 end] [list ""]] {
+        set end [expr {$arrival + $window}]
+        if {$next ne "" && $next < $end} { set end $next }
+        if {$end > [lindex $times end]} { error "pile-up: the record ends before the pulse at $arrival" }
+        set start [value_at $times $values $arrival]
+        set peak -1e99
+        foreach t $times v $values {
+            if {$t >= $arrival && $t <= $end && $v > $peak} { set peak $v }
+        }
+        if {$peak <= $start} { error "pile-up: no positive pulse at $arrival" }
+        lappend pulses [dict create arrival $arrival start $start peak $peak \
+            from_baseline [expr {$peak - $baseline}] from_start [expr {$peak - $start}]]
+    }
+    return [dict create baseline $baseline pulses $pulses]
+}

@@ -215,3 +215,87 @@ set rising {}
 foreach t $times { lappend rising [expr {$t < 50e-9 ? 0.25 : 0.25 + $t}] }
 check_error "peak not reached" {measure::peak $times $rising 50e-9} "*ends before the peak*"
 check_error "peak with no samples before" {measure::peak $times $values 0} "*no samples before*"
+
+# fft: a cosine of 3 cycles in 8 samples lands in bins 3 and 5 with half its sum each
+lassign [measure::fft [lmap n {0 1 2 3 4 5 6 7} {expr {cos(2 * acos(-1) * 3 * $n / 8)}}] [lrepeat 8 0.0]] re im
+check_near "fft of a cosine" {
+    tcl::mathfunc::max {*}[lmap x $re y {0 0 0 4 0 4 0 0} {expr {abs($x - $y)}}]
+} 0.0 1e-12
+check_near "fft of a sine, imaginary part" {lindex [lindex [measure::fft \
+    [lmap n {0 1 2 3 4 5 6 7} {expr {sin(2 * acos(-1) * $n / 8)}}] [lrepeat 8 0.0]] 1] 1} -4.0 1e-9
+check_error "fft of a length that is no power of two" {measure::fft {1 2 3} {0 0 0}} "*power of two*"
+
+# Periodogram: a 2 mV sine on 1 V at bin 40 of 1024 samples (1 ns, 39.06 MHz) integrates to
+# its rms, 1.4142 mV, whatever the offset.
+proc sampled_sine {amplitude bin length count offset} {
+    lmap n [measure::range 0 [expr {$count - 1}]] {
+        expr {$offset + $amplitude * sin(2 * acos(-1) * $bin * $n / $length)}
+    }
+}
+set p [measure::periodogram [sampled_sine 2e-3 40 1024 4096 1.0] 1e-9 1024]
+check "periodogram: segments of half overlap" {dict get $p segments} 7
+check_near "periodogram: first bin" {lindex [dict get $p frequency] 0} 976562.5 1e-3
+check_near "periodogram: a sine's rms" {
+    measure::integrate_density [dict get $p frequency] [dict get $p density] 1e6 100e6
+} [expr {2e-3 / sqrt(2)}] 1e-5
+check_near "periodogram: nothing away from the sine" {
+    measure::integrate_density [dict get $p frequency] [dict get $p density] 100e6 400e6
+} 0.0 1e-9
+# white noise, uniform from -0.5 to 0.5 (variance 1/12): sqrt(2 / 12 / 1 GHz) = 12.91 uV/rtHz
+expr {srand(7)}
+set noise [lmap n [measure::range 0 16383] {expr {rand() - 0.5}}]
+set p [measure::periodogram $noise 1e-9 1024]
+check_near "periodogram: white density" {
+    measure::band_density [dict get $p frequency] [dict get $p density] 100e6 2.0
+} [expr {sqrt(2.0 / 12.0 / 1e9)}] 0.4e-6
+check_near "periodogram: white noise's rms up to Nyquist" {
+    measure::integrate_density [dict get $p frequency] [dict get $p density] 0.9e6 500e6
+} [expr {sqrt(1.0 / 12.0)}] 0.01
+check_error "periodogram: record shorter than a segment" {measure::periodogram [lrange $noise 0 99] 1e-9 1024} "*fewer than one segment*"
+check_error "periodogram: segment of no power of two" {measure::periodogram $noise 1e-9 1000} "*no power of two*"
+check_error "periodogram: garbled sample" {measure::periodogram [lreplace $noise 9 9 0.1V] 1e-9 1024} "*'0.1V' is no number*"
+check_error "periodogram: no interval" {measure::periodogram $noise 0 1024} "*must be positive*"
+check_near "band density: one bin" {measure::band_density {1 2 3} {4.0 3.0 5.0} 2 1.2} 3.0 1e-12
+check_near "band density: mean power of two bins" {measure::band_density {1 2 3} {4.0 3.0 5.0} 2.5 1.3} [expr {sqrt(17.0)}] 1e-12
+check_error "band density: empty band" {measure::band_density {1 2 3} {4.0 3.0 5.0} 10 1.5} "*no bin*"
+
+# Pile-up: pulses that rise in 20 ns to 0.6 V and decay with 1 us, one every 1 us from 1 us on,
+# on a 0.25 V baseline. Pulse k peaks 0.6 (1 + e^-1 + ... + e^-k) above the baseline, and starts
+# from e^(20 ns / 1 us) times the sum of the tails.
+proc pulse_train {count period} {
+    set times {}
+    set values {}
+    for {set n 0} {$n <= 2000 * ($count + 1)} {incr n} {
+        set t [expr {$n * 0.5e-9}]
+        set v 0.25
+        for {set k 0} {$k < $count} {incr k} {
+            set since [expr {$t - 1e-6 - $k * $period}]
+            if {$since < 0} continue
+            if {$since < 20e-9} {
+                set v [expr {$v + 0.6 * $since / 20e-9}]
+            } else {
+                set v [expr {$v + 0.6 * exp(-($since - 20e-9) / 1e-6)}]
+            }
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+set tails [expr {exp(-1) + exp(-2) + exp(-3)}]
+lassign [pulse_train 4 1e-6] times values
+set arrivals {1e-6 2e-6 3e-6 4e-6}
+set pile [measure::pileup $times $values $arrivals 150e-9]
+check_near "pile-up: baseline" {dict get $pile baseline} 0.25 1e-12
+check_near "pile-up: first pulse from the baseline" {dict get [lindex [dict get $pile pulses] 0] from_baseline} 0.6 1e-9
+check_near "pile-up: second pulse's start" {dict get [lindex [dict get $pile pulses] 1] start} \
+    [expr {0.25 + 0.6 * exp(-1) * exp(0.02)}] 1e-6
+check_near "pile-up: fourth from the baseline" {dict get [lindex [dict get $pile pulses] 3] from_baseline} \
+    [expr {0.6 * (1 + $tails)}] 1e-6
+check_near "pile-up: fourth from its start" {dict get [lindex [dict get $pile pulses] 3] from_start} \
+    [expr {0.6 * (1 + $tails - $tails * exp(0.02))}] 1e-6
+check_error "pile-up: arrivals out of order" {measure::pileup $times $values {2e-6 1e-6} 150e-9} "*must rise*"
+check_error "pile-up: no samples before" {measure::pileup $times $values {0 1e-6} 150e-9} "*no samples before*"
+check_error "pile-up: record too short" {measure::pileup $times $values {1e-6 5e-6} 150e-9} "*ends before*"
+check_error "pile-up: no pulse" {measure::pileup $times $values {1e-6 1.5e-6} 150e-9} "*no positive pulse*"
+check_error "pile-up: mismatched lists" {measure::pileup $times [lrange $values 1 end] $arrivals 150e-9} "*differ in length*"
