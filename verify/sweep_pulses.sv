@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 // Pulse trains on the channel model for make sweeps, at one gain code. Each charge of the list gets
-// a window of its own, which starts with the channel reset by one step of EN_A low: 'count' pulses
+// a window of its own, which starts with the channel reset by 1 ns of EN_A low: 'count' pulses
 // of that charge from 'first' on, 'period' apart, and OUT from 'start' to 'stop' written to
 // PREFIX_K.txt, with times from the window's start.
 // Plusargs: +code=N +charges=Q0,Q1,... (C) +count=N +first=T +period=T +start=T +stop=T +sample=T (s)

@@ -1,8 +1,8 @@
 # Verification outside CI
 
-CI runs every row of the locked limits at four corners (tt, ss_cold, ff_hot and ff_hot_low) with a 30-sample mismatch run. Two runs are too long for it and are make targets. `make crossings` runs each block's shortest bench and the channel's pulse bench once at the five crossings of process, supply, temperature and passives that the CI corners leave out. `make mismatch` runs 50 fixed-seed mismatch samples of linearity at ss_cold and ff_hot_low and of the code-31 gain at tt.
+CI runs every row of the locked limits at four corners (tt, ss_cold, ff_hot and ff_hot_low) with a 30-sample mismatch run. Three runs are too long for it and are make targets. `make crossings` runs each block's shortest bench and the channel's pulse bench once at the five crossings of process, supply, temperature and passives that the CI corners leave out. `make mismatch` runs 50 fixed-seed mismatch samples of linearity at ss_cold and ff_hot_low and of the code-31 gain at tt. `make sweeps` runs the real-number model at the four CI corners for the records that the specification leaves to it.
 
-Every figure on this page is from ngspice with the VGA op-amp as its extracted layout (Magic, capacitance only, from `layout/vga_amp.tcl`) and the other leaf cells as their xschem schematics with the hand-written levels and their estimated wire loads; signoff labels such runs "schematic". The runs were made on the repaired VGA (compensated divider, 480/0.75 input pair, 300 um series enable pfet).
+Every figure on this page outside its last section is from ngspice with the VGA op-amp as its extracted layout (Magic, capacitance only, from `layout/vga_amp.tcl`) and the other leaf cells as their xschem schematics with the hand-written levels and their estimated wire loads; signoff labels such runs "schematic". The runs were made on the repaired VGA (compensated divider, 480/0.75 input pair, 300 um series enable pfet).
 
 ## How the runs are built
 
@@ -87,3 +87,125 @@ The sum is 7.8 mV sigma against the 8.8 to 9.1 mV measured. The rest comes from 
 The 30-sample row of CI, whose seeds are the first 30 of these, gave the same worst figures: 0.037% at ss_cold and 0.138% at ff_hot_low (`signoff run signoff/ansvelo.toml`).
 
 A first trial with three samples had suggested that the baseline did not move with the seed. The three first seeds happen to sit within 0.1 mV of one another at ff_hot_low (0.2208 V). The 50 samples move from 0.211 to 0.251 V, so the loop does hold OUT; the trial had read too much into three draws.
+
+## Sweeps with the model
+
+The records that the specification leaves to the model come from `make sweeps`. The target first runs the model bench through signoff at the four CI corners, `signoff sim -j 2 --out build/verify/sweeps_params signoff/ansvelo.toml model --corner tt,ss_cold,ff_hot,ff_hot_low`, which fits the model's parameters to block simulations of the core at each corner (vga_amp as its extracted layout, the other cells as schematics) and compares the model with the transistors at code 16. It then runs the transistor benches that the sweeps compare against, `signoff sim -j 2 --out build/verify/sweeps_transistors signoff/ansvelo.toml overload noise_spectrum --corner tt`. Last, `verify/sweeps.tcl` runs the model in Icarus at each corner from that corner's parameter file, two corners at a time, with `verify/sweep_pulses.sv` as the top. Each pulse gets a window of its own that starts with 1 ns of EN_A low, which returns the model to its settled state, so one Icarus run holds all the charges of a code.
+
+The target prints its report and writes it to build/verify/sweeps.md. It exits non-zero when a run fails (a signoff run, a missing parameter file, a failed Icarus run or an unreadable record). A figure beyond a limit is listed under the report's failures and does not fail the target.
+
+The run below was made on 2026-12-23 and took 735 s on two cores while other simulations shared the machine (195 s for the model bench at four corners, 121 s for the transistors, 415 s for the model in Icarus). Every figure is marked model (the real-number model with its corner's parameters) or transistors (ngspice at tt, vga_amp extracted, the other cells schematic).
+
+### Model bench
+
+| Corner | Agreement with the transistors, 0.2 pC at code 16 (%) | Limit | Model's code-31 gain (mV/fC) |
+|---|---|---|---|
+| tt | 0.163 | at most 2.0 | 2.976 |
+| ss_cold | 0.215 | at most 2.0 | 3.376 |
+| ff_hot | 0.121 | at most 2.0 | 2.642 |
+| ff_hot_low | 0.045 | at most 2.0 | 3.361 |
+
+### Gain and nonlinearity at every code
+
+At each code the model takes ten charges from 0.02 to 0.4 pC, spaced as the linearity bench spaces them, and 0.2 pC, with its noise off. The gain is the 0.2 pC amplitude over 200 fC, and the gain error compares it with the nominal 0.5 mV/fC times (2 + 4 code/31). The nonlinearity is the largest residual from the least-squares line in percent of the 0.4 pC amplitude. The specification states the 0.5% limit at code 31, and the other codes are set against the same figure as information. All figures are the model's.
+
+| Code | Nominal (mV/fC) | Gain tt | Gain ss_cold | Gain ff_hot | Gain ff_hot_low | Gain error tt (%) | INL tt (% FS) | INL ss_cold | INL ff_hot | INL ff_hot_low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1.000 | 0.983 | 1.120 | 0.871 | 1.121 | 1.71 | 0.0776 | 0.1031 | 0.0566 | 0.0783 |
+| 1 | 1.065 | 1.042 | 1.188 | 0.924 | 1.189 | 2.09 | 0.0780 | 0.1046 | 0.0561 | 0.0776 |
+| 2 | 1.129 | 1.110 | 1.264 | 0.985 | 1.265 | 1.67 | 0.0753 | 0.1017 | 0.0538 | 0.0752 |
+| 3 | 1.194 | 1.170 | 1.332 | 1.038 | 1.333 | 1.99 | 0.0748 | 0.1025 | 0.0526 | 0.0746 |
+| 4 | 1.258 | 1.242 | 1.413 | 1.102 | 1.413 | 1.30 | 0.0727 | 0.0984 | 0.0521 | 0.0734 |
+| 5 | 1.323 | 1.300 | 1.480 | 1.153 | 1.480 | 1.70 | 0.0757 | 0.1020 | 0.0543 | 0.0766 |
+| 6 | 1.387 | 1.369 | 1.557 | 1.215 | 1.556 | 1.33 | 0.0716 | 0.0980 | 0.0508 | 0.0725 |
+| 7 | 1.452 | 1.427 | 1.624 | 1.266 | 1.623 | 1.69 | 0.0751 | 0.1026 | 0.0532 | 0.0758 |
+| 8 | 1.516 | 1.501 | 1.706 | 1.333 | 1.705 | 0.97 | 0.0727 | 0.0967 | 0.0519 | 0.0735 |
+| 9 | 1.581 | 1.562 | 1.775 | 1.387 | 1.774 | 1.19 | 0.0703 | 0.0974 | 0.0494 | 0.0717 |
+| 10 | 1.645 | 1.629 | 1.851 | 1.446 | 1.849 | 0.98 | 0.0697 | 0.0955 | 0.0496 | 0.0714 |
+| 11 | 1.710 | 1.687 | 1.918 | 1.497 | 1.916 | 1.31 | 0.0725 | 0.0993 | 0.0516 | 0.0743 |
+| 12 | 1.774 | 1.759 | 1.998 | 1.562 | 1.995 | 0.86 | 0.0714 | 0.0955 | 0.0509 | 0.0734 |
+| 13 | 1.839 | 1.817 | 2.065 | 1.613 | 2.062 | 1.17 | 0.0733 | 0.0990 | 0.0528 | 0.0756 |
+| 14 | 1.903 | 1.884 | 2.141 | 1.672 | 2.136 | 1.02 | 0.0738 | 0.0991 | 0.0535 | 0.0762 |
+| 15 | 1.968 | 1.946 | 2.210 | 1.728 | 2.206 | 1.13 | 0.0704 | 0.0965 | 0.0489 | 0.0728 |
+| 16 | 2.032 | 2.022 | 2.294 | 1.795 | 2.288 | 0.51 | 0.0672 | 0.0922 | 0.0481 | 0.0699 |
+| 17 | 2.097 | 2.080 | 2.361 | 1.846 | 2.354 | 0.80 | 0.0693 | 0.0952 | 0.0496 | 0.0722 |
+| 18 | 2.161 | 2.147 | 2.437 | 1.905 | 2.429 | 0.67 | 0.0698 | 0.0952 | 0.0502 | 0.0727 |
+| 19 | 2.226 | 2.205 | 2.503 | 1.956 | 2.495 | 0.94 | 0.0712 | 0.0966 | 0.0513 | 0.0750 |
+| 20 | 2.290 | 2.276 | 2.583 | 2.020 | 2.575 | 0.61 | 0.0705 | 0.0950 | 0.0512 | 0.0737 |
+| 21 | 2.355 | 2.334 | 2.650 | 2.071 | 2.641 | 0.88 | 0.0726 | 0.0978 | 0.0527 | 0.0760 |
+| 22 | 2.419 | 2.401 | 2.725 | 2.130 | 2.715 | 0.78 | 0.0731 | 0.0980 | 0.0533 | 0.0765 |
+| 23 | 2.484 | 2.465 | 2.797 | 2.189 | 2.786 | 0.76 | 0.0669 | 0.0943 | 0.0468 | 0.0709 |
+| 24 | 2.548 | 2.540 | 2.880 | 2.257 | 2.868 | 0.34 | 0.0654 | 0.0895 | 0.0458 | 0.0691 |
+| 25 | 2.613 | 2.598 | 2.946 | 2.307 | 2.935 | 0.58 | 0.0661 | 0.0919 | 0.0470 | 0.0700 |
+| 26 | 2.677 | 2.665 | 3.022 | 2.367 | 3.009 | 0.48 | 0.0664 | 0.0918 | 0.0474 | 0.0702 |
+| 27 | 2.742 | 2.722 | 3.088 | 2.417 | 3.075 | 0.71 | 0.0681 | 0.0941 | 0.0486 | 0.0721 |
+| 28 | 2.806 | 2.794 | 3.168 | 2.481 | 3.154 | 0.44 | 0.0674 | 0.0910 | 0.0484 | 0.0713 |
+| 29 | 2.871 | 2.852 | 3.235 | 2.532 | 3.220 | 0.67 | 0.0690 | 0.0932 | 0.0492 | 0.0732 |
+| 30 | 2.935 | 2.919 | 3.310 | 2.591 | 3.295 | 0.57 | 0.0686 | 0.0932 | 0.0496 | 0.0727 |
+| 31 | 3.000 | 2.976 | 3.376 | 2.642 | 3.361 | 0.79 | 0.0703 | 0.0954 | 0.0508 | 0.0746 |
+
+| Figure | Limit | tt | ss_cold | ff_hot | ff_hot_low | Met |
+|---|---|---|---|---|---|---|
+| Nonlinearity at code 31 (% FS) | at most 0.5 | 0.0703 | 0.0954 | 0.0508 | 0.0746 | yes |
+| Nonlinearity, worst code (% FS) | 0.5, information | 0.0780 (code 1) | 0.1046 (code 1) | 0.0566 (code 0) | 0.0783 (code 0) | yes |
+| Charge gain at code 31 (mV/fC) | 2.4 to 3.6 | 2.976 | 3.376 | 2.642 | 3.361 | yes |
+| Gain error, worst code (%) | at most 5 at tt | 2.09 (code 1) | | | | yes |
+| Full-scale peak, 0.4 pC at code 31 (V) | below the rail | 1.444 | 1.593 | 1.321 | 1.586 | yes |
+
+No code reaches a rail at 0.4 pC. The highest full-scale peak is 1.593 V at ss_cold, 110 mV below the VGA's rail of 1.703 V there. The model's nonlinearity is larger than the transistors' at three corners (the linearity bench gave 0.022%, 0.030%, 0.017% and 0.105% at code 31 in the last full signoff run, extracted vga_amp). It comes from the triode's DC curve, which the model now holds (see the overload records below). A larger charge puts more voltage across Cf, where the triode draws relatively less current, so less of the pulse decays before its peak and the amplitude bows upward. The transistors' smaller figure suggests that other parts of the channel, which the model does not hold, partly offset that bow. Both stay far within the limit.
+
+### Output noise at code 31
+
+The model's noise is its seeded first-order sequence (seed 1) at code 31, with no pulse, recorded every 2 ns for 393 us after 1 us of settling. The spectrum is an averaged periodogram of five half-overlapping Hann segments of 131 us (bins of 7.6 kHz), and each density in the table is the rms of the bins within half an octave of its frequency. The model's rms sums the bins from the first one above 10 kHz (15.3 kHz) to 50 MHz. The transistor density is the noise_spectrum bench's at tt, and its rms is taken over 10 kHz to 50 MHz.
+
+| Frequency | Transistors tt (nV/rtHz) | Model tt | Model ss_cold | Model ff_hot | Model ff_hot_low |
+|---|---|---|---|---|---|
+| 20 kHz | 669.1 | 210.4 | 213.0 | 221.8 | 284.5 |
+| 100 kHz | 592.8 | 157.3 | 159.2 | 165.8 | 212.7 |
+| 1 MHz | 209.4 | 201.4 | 203.9 | 212.2 | 272.2 |
+| 3 MHz | 173.2 | 199.0 | 201.6 | 209.1 | 268.7 |
+| 10 MHz | 141.0 | 147.2 | 149.7 | 152.4 | 197.7 |
+| 20 MHz | 112.1 | 96.7 | 98.6 | 99.0 | 129.3 |
+| 50 MHz | 65.7 | 43.5 | 44.4 | 44.3 | 58.1 |
+| rms, 10 kHz to 50 MHz (mV) | 0.836 | 0.789 | 0.803 | 0.819 | 1.061 |
+| rms of the whole record (mV) | | 0.847 | 0.861 | 0.876 | 1.137 |
+
+From 1 to 10 MHz the model follows the transistors within 15%. Below 1 MHz the transistors' density rises to 669 nV/rtHz at 20 kHz. Most of that is the triode's thermal noise current, which Cf integrates below the 160 kHz corner of the 1 us decay, and the rest is the bias block's. The model's spectrum is flat there at about 205 nV/rtHz. Its values below 300 kHz scatter by about 20% (157 to 229 nV/rtHz), since few bins of five segments fall in each band there. The model's sequence has the transistors' in-band rms as its total over all frequencies, with a corner of 10.5 MHz taken from their density at 1 MHz, so its own rms over 10 kHz to 50 MHz is 7% below that total. That gives 0.789 mV at tt against the transistors' 0.836 mV, 6% low. The noise row of the specification is judged on the transistors' .noise in CI, so this gap moves no verdict, but a record that needs the low-frequency noise (a baseline estimate from many samples, for example) should not take it from the model.
+
+### Pile-up at 1 MHz
+
+The model takes 0.2 pC every 1 us at code 31, twenty pulses, with its noise off. The first pulse arrives on a settled channel and serves as the isolated pulse. Each later pulse is measured from the level at its arrival, which is the recorded convention since it is the pulse's own amplitude, and also from the settled baseline, which adds the tails of the pulses before it. The shift is the level at the arrival above the settled baseline. All figures are the model's.
+
+| Corner | Isolated (mV) | Pulse 2 from its arrival (%) | Pulse 2 from the baseline (%) | Pulse 2 shift (mV) | Pulse 20 from its arrival (%) | Pulse 20 from the baseline (%) | Pulse 20 shift (mV) | Highest OUT (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 595.2 | 98.26 | 139.56 | 245.8 | 97.12 | 168.32 | 423.8 | 1.252 |
+| ss_cold | 675.3 | 98.50 | 137.78 | 265.3 | 97.53 | 165.10 | 456.3 | 1.352 |
+| ff_hot | 528.3 | 97.94 | 143.60 | 241.2 | 96.43 | 179.61 | 439.5 | 1.211 |
+| ff_hot_low | 672.2 | 98.26 | 140.70 | 285.3 | 97.03 | 172.68 | 508.5 | 1.398 |
+
+The train settles by the tenth pulse. Measured from its arrival, a pulse on the tail reads 1.5% to 3.6% low, because the tail keeps falling during the pulse's rise. Measured from the settled baseline it reads 38% to 44% high at the second pulse, close to the exp(-1) of a 1 us decay, and 65% to 80% high once settled. That is more than the 58% that a linear decay would leave (exp(-1)/(1 - exp(-1))). With 0.07 to 0.17 V across Cf the triode already draws 5% to 14% less current than its conductance at rest would, so the tails decay more slowly than the small-signal 1 us.
+
+### Overload recovery
+
+The model and the transistors take 1.2 pC and 4 pC at code 31, 3 and 10 times the 0.4 pC full scale, at 0.2 us. The time at the rail runs from the first to the last sample within 12 mV (1% of the 1.2 V full scale) of the highest OUT, and the recovery from the pulse until OUT is back within 12 mV of its baseline for good (`measure::overload`).
+
+| Charge | Figure | Transistors tt | Model tt | Model ss_cold | Model ff_hot | Model ff_hot_low | Model tt against transistors tt |
+|---|---|---|---|---|---|---|---|
+| 1.2 pC | time at the rail (us) | 1.37 | 1.34 | 1.76 | 1.11 | 1.68 | -2.1% |
+| 1.2 pC | recovery to 1% FS (us) | 6.35 | 6.48 | 6.59 | 6.90 | 6.89 | +2.0% |
+| 1.2 pC | rail (V) | 1.794 | 1.794 | 1.703 | 1.885 | 1.703 | 0 |
+| 4 pC | time at the rail (us) | 5.69 | 5.81 | 7.51 | 4.88 | 6.77 | +2.1% |
+| 4 pC | recovery to 1% FS (us) | 10.66 | 10.95 | 12.34 | 10.67 | 11.97 | +2.6% |
+| 4 pC | rail (V) | 1.794 | 1.794 | 1.703 | 1.885 | 1.703 | 0 |
+
+The model first held the triode as a linear 500 kohm and let Cf's voltage grow without bound. It then gave 0.89 us at the rail and 5.67 us of recovery for 1.2 pC, and 2.08 us and 6.86 us for 4 pC, 35% to 63% short of the transistors at tt. A run of the overload deck at tt for 4 pC with VINT and IN saved as well showed why. The triode's two series nfets saturate once Cf holds more than about 0.6 V, so a large charge drains at a constant 0.63 uA (0.31 V/us) instead of decaying with 1 us. VINT also stops at VDDA, and the summing node takes the rest of the charge on the detector's 10 pF until the triode has drained it. The model bench now adds a short DC sweep of the integrator with the bias block. It drives the integrator's input past both sides of VBASE_INT for VINT's swing, and holds the triode's ends at VBASE_INT and VBASE_INT plus -0.27 to 1.68 V for its current, tabulated at 32 voltages. The model drains Cf with that current, scaled so that its conductance at rest is the AC fit's, and past VINT's swing it shares the charge between Cf and the 10 pF. The new fitting procedures have their tests in the model bench's tests. With them the model comes within 2.6% of the transistors at tt, and its agreement at code 16 stays at 0.16%, 0.22%, 0.12% and 0.05% at tt, ss_cold, ff_hot and ff_hot_low (each corner run alone before this run, with the same figures). At tt the sweep gives a swing of -0.243 to +1.549 V about VBASE_INT and 0.626 uA of triode current with 1.02 V across Cf, and the triode's conductance at rest is 0.999 of the AC fit's.
+
+### Failures
+
+Every run finished, and no figure of this run is beyond a limit of the specification. The gaps that the records show are these, none of which moves a verdict:
+
+| Record | Gap | Reason |
+|---|---|---|
+| Noise, model against transistors at tt | the model's density is flat below 1 MHz (210 against 669 nV/rtHz at 20 kHz), and its in-band rms is 6% low | the model's noise is first order, with the total of .noise over the band and a corner from the 1 MHz density |
+| Nonlinearity, model against transistors | 0.070% against 0.022% at tt, 0.075% against 0.105% at ff_hot_low | the model holds the triode's DC curve but no other nonlinearity of the channel |
+| Overload, model against transistors at tt | 2.0% to 2.6% | the DC triode curve is taken with IN at VBASE_INT, while during overload IN sits up to 0.2 V lower |
