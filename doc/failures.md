@@ -67,3 +67,6 @@ Each failure met while designing the channel, with its cause and its fix. Figure
 - **A negative second pole at ff_hot.** Codes 0 and 1 show one pole in the band, and their fit gave a negative second-order term, which stopped the bench. The two denominator coefficients are stored, and the second is held at zero when it comes out negative.
 - **A fitted pole near 50 ps made an explicit step unstable.** RK4 at 0.25 ns could not follow it. The model integrates by the trapezoidal rule, which is stable for any pole.
 - **Rails taken through the integrator clipped the faulted model.** A DC sweep of the detector current through the integrator capped the top rail at 0.67 V under the decay fault, and the model's code-31 pulse read 2.03 in place of 2.24 mV/fC. The rails come from the VGA and bias block alone, with VINT driven directly, in a sweep of a few points.
+- **The model recovered from overload 35 to 63% early.** Its triode was a linear 500 kohm, but the feedback nfets saturate above about 0.6 V across Cf: a large charge drains at a constant 0.63 uA, and VINT stops at VDDA with the rest of the charge on the summing node (overload, tt, transistors against the model). The model bench now sweeps the triode's current and VINT's swing in DC, and the model drains Cf with that current and puts the charge past the swing onto the source's 10 pF: 6.48 against 6.35 us of recovery for 1.2 pC.
+- **The model's noise is white below 1 MHz.** The transistors' density at 20 kHz comes mostly from the triode's thermal noise integrated on Cf below 160 kHz; the model's first-order sequence has no such rise, so its in-band rms is about 6% low (sweeps, tt). Recorded, not fixed: the noise row is the transistors'.
+- **A keyword as a name.** A variable named `table` stopped the model's compile in one bench run; it was renamed.
