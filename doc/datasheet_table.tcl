@@ -35,7 +35,7 @@ proc sheet::summary {entries} {
         lassign $entry where value
         if {$least eq "" || $value < $least} { set least $value }
         if {$greatest eq "" || $value > $greatest} { set greatest $value }
-        if {$where eq "tt" || [string match tt_sample_* $where]} { lappend typical $value }
+        if {[regexp {^tt([ _]sample[ _]\d+)?$} $where]} { lappend typical $value }
     }
     if {$least eq ""} { error "summary: no values" }
     set typ ""
@@ -72,6 +72,7 @@ proc sheet::read_rows {paths} {
 
 proc sheet::number {value} {
     if {$value eq ""} { return "" }
+    if {$value == round($value) && abs($value) < 1e6} { return [format %.0f $value] }
     if {abs($value) >= 100} { return [format %.0f $value] }
     if {abs($value) >= 10} { return [format %.1f $value] }
     if {abs($value) >= 1} { return [format %.2f $value] }
@@ -95,8 +96,8 @@ proc sheet::table {values rows order} {
         set row [dict get $rows $name]
         lassign [summary [dict get $values $name]] least typ greatest
         set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
-        set where [lsort -unique [lmap e [dict get $values $name] {regsub {_sample_\d+$} [lindex $e 0] {}}]]
-        set samples [llength [lsearch -all -regexp [lmap e [dict get $values $name] {lindex $e 0}] {_sample_}]]
+        set where [lsort -unique [lmap e [dict get $values $name] {regsub {[ _]sample[ _]\d+$} [lindex $e 0] {}}]]
+        set samples [llength [lsearch -all -regexp [lmap e [dict get $values $name] {lindex $e 0}] {[ _]sample[ _]\d+$}]]
         set corners [join $where ", "]
         if {$samples > 0} { append corners " ($samples mismatch samples)" }
         append out "| $words | [number $least] | [number $typ] | [number $greatest] | [limit $row] | $unit | $corners | $source |\n"

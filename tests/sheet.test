@@ -13,3 +13,5 @@ set rows [sheet::read_rows [list [file join $::root signoff ansvelo.limits.toml]
 check "limits of the noise row" {list [dict get $rows noise max] [dict get $rows noise figure]} {2.0 noise.out_rms_mv}
 check "a row of both limits" {sheet::limit {min 2.4 max 3.6}} {at least 2.4, at most 3.6}
 check_error "a row with no values" {sheet::table $v $rows {gain_code31 words extracted}} "*no values of row gain_code31*"
+check "samples named with spaces count as tt" {format %.2f [lindex [sheet::summary {{{tt sample 1} 1.0} {{tt sample 2} 3.0}}] 1]} 2.00
+check "a whole number prints whole" {sheet::number 41.0} 41

@@ -92,4 +92,6 @@ On a fresh clone with an empty HOME and nothing else running, `.ci/run` took 27 
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on this machine, with xschem, ngspice, Magic, Netgen, KLayout and the SKY130 kit under `PDK_ROOT`; `make channel` and `make layout_picture` install gnuplot for their plots. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything still failing stands in `signoff/pending`, which lists every row that is not met yet with its best figure, and every part of the specification that is not built yet.
+The project needs `signoff`, the sign-off command installed on this machine, with xschem, ngspice (with its XSPICE d_cosim and the Icarus shim ivlng), Magic, Netgen, KLayout, Icarus Verilog 13 (`iverilog -g2012`), the OpenROAD flow scripts in `FLOW_HOME` (platform sky130hd, with Yosys's slang front end) and the SKY130 kit under `PDK_ROOT`. `.ci/run`, `make channel`, `make layout_picture` and `make datasheet_plots` install gnuplot for the plots. Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. `SIGNOFF OPEN` means that everything still failing stands in `signoff/pending`, which lists every row that is not met yet with its best figure, and every part of the specification that is not built yet.
+
+The OpenROAD flow's own `make lvs` fails as installed, so the sequencer's layout is not checked against its netlist; seq_flow judges its routing and antenna violations and its slack at the slow and fast corners.
