@@ -46,13 +46,18 @@ The figures below come from one `signoff run signoff/ansvelo.toml` on the repair
 | Overshoot, worst code | at most 5% | 0 | 0 | 0 | 0 | pulse |
 | Nonlinearity, 0.02 to 0.4 pC, code 31 | at most 0.5% FS | 0.022% | 0.030% | 0.017% | 0.105% | linearity |
 | Nonlinearity with mismatch, worst of 30 | at most 0.5% FS | | 0.037% | | 0.138% | linearity |
-| Wake-up error, 0.2 pC 3 us after enable | at most 1% | 0.028% | 0.020% | 0.048% | 0.032% | wakeup |
+| Wake-up error, 0.2 pC 3 us after enable, sequencer RTL | at most 1% | 0.027% | 0.019% | 0.047% | 0.032% | wakeup |
 | Power-down current, reference off | at most 2 uA (ff_hot) | | | 0.35 uA | | pdcurrent |
-| Active power, enabled and idle | at most 6.0 mW (tt) | 3.45 mW | | | | power |
+| Active power, enabled and idle, clock running, sequencer gate level | at most 6.0 mW (tt) | 3.47 mW | | | | power |
 | Least loop phase margin | at least 50 deg | 61.7 | 61.0 | 63.1 | 65.1 | stability |
 | Risetime ratio over codes (stretch) | at most 1.3 | 1.20 | 1.18 | 1.22 | 1.19 | pulse |
+| Model against transistors, 0.2 pC at code 16 | at most 2% | 0.163% | 0.215% | 0.121% | 0.045% | model |
+| Model's charge gain at code 31 (own row) | 2.4 to 3.6 mV/fC | 2.98 | 3.38 | 2.64 | 3.36 | model |
+| Sequencer bench: failures, checks | 0, at least 20 | 0 of 41 | | | | seq_bench (RTL, no corner) |
+| Sequencer outputs unknown after reset | 0 | 0 | | | | seq_reset (Icarus, no corner) |
+| Routed sequencer: violations; slack slow, fast (5% derate) | 0; at least 0 ns | 0; 0.491 ns, 0.168 ns | | | | seq_flow (no corner) |
 
-The least phase margin is the VBASE_VGA buffer's in every corner. The integrator's loop has 75 to 77 deg (72 to 75 deg in reset), and the VGA's at least 73.7 deg over all 32 codes with OUT at rest, at 0.9 V, at 1.3 V and at VDDA - 0.15 V (76.7 deg there at ff_hot_low). VBASE_VGA stays within 38 ohm from 10 Hz to 20 MHz at tt, ss_cold and ff_hot, but reaches 49.6 ohm near 8 MHz at ff_hot_low against the plan's 40 ohm; the gain error that it feeds is met, and the figure stands in `signoff/pending` as a budget. In the mismatch samples the output baseline at code 31 has a mean of 0.2355 V and a sigma of 9.5 mV at both corners (0.211 to 0.251 V), about 28 mV 3-sigma against the plan's 20 mV, also a budget in `signoff/pending`; the highest full-scale peak is 1.602 V (ss_cold), and the nonlinearity stays within 0.14%. Before the repair, ff_hot_low gave 0.252% of nonlinearity nominally and 0.385% in the worst of 30 samples (the same run on the schematic). The active power has no clock yet: the sequencer that would run it is not built.
+The least phase margin is the VBASE_VGA buffer's in every corner. The integrator's loop has 75 to 77 deg (72 to 75 deg in reset), and the VGA's at least 73.7 deg over all 32 codes with OUT at rest, at 0.9 V, at 1.3 V and at VDDA - 0.15 V (76.7 deg there at ff_hot_low). VBASE_VGA stays within 38 ohm from 10 Hz to 20 MHz at tt, ss_cold and ff_hot, but reaches 49.6 ohm near 8 MHz at ff_hot_low against the plan's 40 ohm; the gain error that it feeds is met, and the figure stands in `signoff/pending` as a budget. In the mismatch samples the output baseline at code 31 has a mean of 0.2355 V and a sigma of 9.5 mV at both corners (0.211 to 0.251 V), about 28 mV 3-sigma against the plan's 20 mV, also a budget in `signoff/pending`; the highest full-scale peak is 1.602 V (ss_cold), and the nonlinearity stays within 0.14%. Before the repair, ff_hot_low gave 0.252% of nonlinearity nominally and 0.385% in the worst of 30 samples (the same run on the schematic). The active power is taken with the sequencer's gate-level netlist running on its 40 MHz clock from VDDD (12.2 uA, 22 uW of the 3.47 mW). The wake-up row runs the sequencer's RTL through ngspice's d_cosim: RST and CLAMP are released 2.233 us and READY rises 2.433 us after EN at tt, and the biases have settled 1.02 us after EN.
 
 The drawn op-amp has its own configuration, `signoff/vga_amp.toml` (kind analog): DRC clean in KLayout and Magic, LVS matching (75 devices and 11 ports; the dummy fingers at the pair's ends, every terminal on TAIL, drop out), 26723 um2 against the plan's 30000, and an open-loop gain of at least 63.0 dB (ff_hot) against 60 dB at the four corners on the extraction (68.5, 72.4, 63.0 and 63.8 dB at tt, ss_cold, ff_hot and ff_hot_low), with OUT held at 0.15 V and at VDDA - 0.1 V while sourcing the feedback network's 66.5 uA peak. LVS compares the resistors' expression-valued lengths: a nulling resistor drawn 3% short fails it. Its planted fault, the input pair's drains swapped in the layout script, fails LVS.
 
@@ -62,7 +67,7 @@ The picture is made from the GDS by `make layout_picture`: the input pair in ABB
 
 The crossings of process, supply, temperature and passives that the CI corners leave out, and a 50-sample mismatch run, are recorded in `doc/verification.md` (`make crossings`, `make mismatch`).
 
-The figures of the model and the sequencer are not measured yet; those rows stand in `signoff/pending` with the parts that are still to be built.
+The model's rows take its parameters from block simulations at each corner (`benches/model.tcl`: AC at all 32 codes, the integrator in reset, .noise at codes 0 and 31, DC sweeps of the rails, the triode's current and the integrator's swing), run it in Icarus, and compare it with the transistors for 0.2 pC at code 16. The model's records too long for CI (gain and nonlinearity at all 32 codes, noise spectrum, pile-up, overload) are `make sweeps`, in `doc/verification.md`. The sequencer's three benches run once, with no corner: seq_bench (41 checks around the sequencer and the model, the EN glitch and the EN drop in the count among them), seq_reset (Icarus, every input unknown, then EN low) and seq_flow (the stock OpenROAD flow on sky130hd at 40 MHz, slow and fast corners with a 5% derate).
 
 ![OUT for 0.2 pC at codes 0 to 31](doc/channel_pulses.png)
 
