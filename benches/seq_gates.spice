@@ -36,7 +36,7 @@ Cready READY 0 20f
 * Steps of at most 0.25 ns, with Gear integration. With 1 ns steps ngspice strode through the flops'
 * switching in 0.3 ns steps and some missed a carry: the count ran 23, 28 with the trapezoidal
 * rule and with Gear alike. Capped at 0.25 ns, the count runs 0 to 29 in the first 0.9 us.
-.option method=gear
+.option method=gear trtol=1
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ Iref BENCH IREF PWL(0 0 0.1e-6 0 0.11e-6 10e-6)
 
 * The kit's flip-flops miscount with steps longer than about 0.3 ns across their switching: the
 * step is held to 0.25 ns, with Gear integration, as in the seq_gates bench.
-.option method=gear
+.option method=gear trtol=1
 
 .control
 set num_threads=1

@@ -70,3 +70,13 @@ Each failure met while designing the channel, with its cause and its fix. Figure
 - **The model recovered from overload 35 to 63% early.** Its triode was a linear 500 kohm, but the feedback nfets saturate above about 0.6 V across Cf: a large charge drains at a constant 0.63 uA, and VINT stops at VDDA with the rest of the charge on the summing node (overload, tt, transistors against the model). The model bench now sweeps the triode's current and VINT's swing in DC, and the model drains Cf with that current and puts the charge past the swing onto the source's 10 pF: 6.48 against 6.35 us of recovery for 1.2 pC.
 - **The model's noise is white below 1 MHz.** The transistors' density at 20 kHz comes mostly from the triode's thermal noise integrated on Cf below 160 kHz; the model's first-order sequence has no such rise, so its in-band rms is about 6% low (sweeps, tt). Recorded, not fixed: the noise row is the transistors'.
 - **A keyword as a name.** A variable named `table` stopped the model's compile in one bench run; it was renamed.
+
+## Sequencer in the transistor runs
+
+- **The EN input was unconstrained in the first flow.** OpenSTA reported EN without an input delay, EN_A without an output delay and one unconstrained endpoint. EN and EN_A are referenced to the clock at 0 ns, EN's paths are bounded at 5 ns with the clock latency ignored, and only EN's hold and removal checks are dropped, as it is asynchronous.
+- **A lenient JSON reader.** Tcl's stock JSON package read a garbled count "3a" as 3 and ignored text after the object. seq_flow reads the route's flat JSON with a strict reader of its own.
+- **The gate-level run did not end.** With a print step of 0.1 ns ngspice capped its step there, and seq_gates ran past 12 minutes. The print step is 1 ns with an explicit cap.
+- **The gate-level count skipped.** With 1 ns steps ngspice strode through the kit's flip-flops in 0.3 ns steps and some missed a carry: the count ran 3 to 6, or 23 to 28, and RST never fell within 2.8 us (seq_gates, tt). With the step capped at 0.25 ns and Gear integration the count ran right on the sequencer alone.
+- **The cap was not enough in the whole channel.** In the power bench four flip-flops of the count missed one edge at 0.53 us (15 to 31), and RST fell 1.856 us after EN in place of 2.23 us (power, tt, gate level). With the truncation-error tolerance trtol at 1 in place of 7 the count runs right: RST falls 2.231 us after EN. The power bench prints that time, rst_release_us.
+- **The converter dropped assigns.** flow/gates_spice.tcl lost one end of each assign when it joined nets; its tests caught it.
+- **d_cosim nodes named alike.** ngspice's node names ignore case, so the cosimulation's output dG4 was the input bridge's dg4, and the operating point failed on a singular matrix. The digital nodes are named d_ for inputs and q_ for outputs.
