@@ -8,7 +8,7 @@ lassign $argv run out
 set work [file join $run plots]
 file mkdir $work
 set corners {tt ss_cold ff_hot ff_hot_low}
-set origin "extracted vga_amp, other cells schematic"
+set origin "vga_amp extracted"
 
 proc folder {bench corner} {
     set path [file join $::run spec $bench $corner]
@@ -31,6 +31,7 @@ proc gnuplot {name script} {
     puts $f "set terminal pngcairo size 640,400 font ',10'"
     puts $f "set output '[file join $::out $name.png]'"
     puts $f "set grid"
+    puts $f "set termoption noenhanced"
     puts $f $script
     close $f
     exec gnuplot $path
@@ -131,7 +132,7 @@ foreach name [lrange $names 1 end] {
     set column [expr {[lsearch -exact $names $name] + 1}]
     lappend curves "'$file' using (\$1 * 1e6):$column skip 1 with lines title '$name'"
 }
-gnuplot wakeup "set title 'Wake-up from power-down: EN at 0.1 us, 0.2 pC at 3.1 us, tt ($origin)'
+gnuplot wakeup "set title 'Wake-up: EN at 0.1 us, 0.2 pC at 3.1 us, tt ($origin)'
 set xlabel 'time (us)'
 set ylabel 'V'
 set key center right

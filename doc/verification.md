@@ -1,6 +1,6 @@
 # Verification outside CI
 
-CI runs every row of the locked limits at four corners (tt, ss_cold, ff_hot and ff_hot_low) with a 30-sample mismatch run. Three runs are too long for it and are make targets. `make crossings` runs each block's shortest bench and the channel's pulse bench once at the five crossings of process, supply, temperature and passives that the CI corners leave out. `make mismatch` runs 50 fixed-seed mismatch samples of linearity at ss_cold and ff_hot_low and of the code-31 gain at tt. `make sweeps` runs the real-number model at the four CI corners for the records that the specification leaves to it.
+CI runs every row of the locked limits at four corners (tt, ss_cold, ff_hot and ff_hot_low) with a 30-sample mismatch run. Three runs are too long for it and are make targets, and the sequencer's gate-level wake-up is a bench that no row reads. `make crossings` runs each block's shortest bench and the channel's pulse bench once at the five crossings of process, supply, temperature and passives that the CI corners leave out. `make mismatch` runs 50 fixed-seed mismatch samples of linearity at ss_cold and ff_hot_low and of the code-31 gain at tt. `make sweeps` runs the real-number model at the four CI corners for the records that the specification leaves to it.
 
 Every figure on this page outside its last section is from ngspice with the VGA op-amp as its extracted layout (Magic, capacitance only, from `layout/vga_amp.tcl`) and the other leaf cells as their xschem schematics with the hand-written levels and their estimated wire loads; signoff labels such runs "schematic". The runs were made on the repaired VGA (compensated divider, 480/0.75 input pair, 300 um series enable pfet).
 
@@ -209,3 +209,18 @@ Every run finished, and no figure of this run is beyond a limit of the specifica
 | Noise, model against transistors at tt | the model's density is flat below 1 MHz (210 against 669 nV/rtHz at 20 kHz), and its in-band rms is 6% low | the model's noise is first order, with the total of .noise over the band and a corner from the 1 MHz density |
 | Nonlinearity, model against transistors | 0.070% against 0.022% at tt, 0.075% against 0.105% at ff_hot_low | the model holds the triode's DC curve but no other nonlinearity of the channel |
 | Overload, model against transistors at tt | 2.0% to 2.6% | the DC triode curve is taken with IN at VBASE_INT, while during overload IN sits up to 0.2 V lower |
+
+## The sequencer in the transistor runs
+
+The sequencer acts in two CI rows. The power bench runs its gate-level netlist (`make gates`: the stock OpenROAD flow's synthesis step with flow/config.mk, 92 cells of sky130_fd_sc_hd, mapped pin by pin onto the kit's subcircuits by flow/gates_spice.tcl) in the whole channel, `design/ansvelo_channel.spice`, on VDDD at 40 MHz. The wake-up bench runs the same sequencer as its RTL in Icarus through ngspice's d_cosim (`benches/channel_rtl.spice`), because the gate-level wake-up needs ngspice steps of 0.25 ns at most and takes about 25 minutes a corner.
+
+Runs at tt, vga_amp extracted and the other cells schematic:
+
+| Run | What the sequencer is | RST and CLAMP released after EN | READY after EN | Other |
+|---|---|---|---|---|
+| wakeup (signoff run, four corners) | RTL, d_cosim | 2.2331 us (2.2331 to 2.2335 us over the corners) | 2.4330 us | wake-up error 0.019 to 0.047% |
+| seq_gates (`signoff sim signoff/ansvelo.toml seq_gates --corner tt`) | gate level, alone | 2.2379 us | 2.4379 us | 7 min 8 s |
+| power with the probes of the count (build-only copy of benches/power.spice), default trtol | gate level, in the channel | 1.8559 us: four flip-flops missed one edge at 0.53 us | | 16 min; a simulation error, see doc/failures.md |
+| the same with trtol = 1 | gate level, in the channel | 2.2309 us; every step of the count seen in order | | 3.467 mW, VDDD 10.6 uA |
+
+The times differ by where EN falls between clock edges: 0.1 us in wakeup and power, against clock edges at 5.5 ns plus multiples of 25 ns, and 0.1 us against edges at 13 ns plus multiples of 25 ns in seq_gates. The gate-level wake-up, `benches/wakeup_gates.spice`, has not been run to its end: at about 25 minutes a corner it stays outside CI, and no row reads it.
