@@ -8,14 +8,16 @@ Ansvelo power bench: supply current enabled and idle with the clock running, fro
 Ven en_drive 0 PWL(0 0 0.1e-6 0 0.101e-6 {vddd})
 Iref BENCH IREF PWL(0 0 0.1e-6 0 0.11e-6 10e-6)
 
-* The kit's flip-flops miscount with steps longer than about 0.3 ns across their switching: the
-* step is held to 0.25 ns, with Gear integration, as in the seq_gates bench.
+* The kit's flip-flops miss edges when ngspice strides through their switching: with the default
+* truncation-error tolerance (trtol 7) four of the count's flip-flops missed one edge here even
+* with the step capped at 0.25 ns. With Gear integration and trtol 1 the count runs 0 to 88 in
+* order, with no cap on the step; the bench prints when RST falls.
 .option method=gear trtol=1
 
 .control
 set num_threads=1
 save i(vdda) i(vddd) i(vbench) v(vdda) v(vddd) v(ready) v(xchannel.rst)
-tran 1n 3.3u 0 0.25n
+tran 1n 3.3u
 meas tran ready_level avg v(ready) from=2.9u to=3.3u
 meas tran idda avg i(vdda) from=2.9u to=3.3u
 meas tran iddd avg i(vddd) from=2.9u to=3.3u

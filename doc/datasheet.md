@@ -93,13 +93,13 @@ Every row of the sign-off, from one `signoff run signoff/ansvelo.toml` (RUN_NAME
 | Worst slack, fast corner, 5% derate | 0.168 | 0.168 | 0.168 | at least 0 | ns | tt | layout |
 <!-- end of generated table -->
 
-The VGA op-amp's own configuration, `signoff/vga_amp.toml` (kind analog), signs off its layout: DRC clean in KLayout and Magic, LVS matching, 26723 um2, and an open-loop gain of at least 60 dB with OUT held at 0.15 V and at VDDA - 0.1 V while sourcing the feedback network's 66.5 uA peak: 68.5, 72.4, 63.0 and 63.8 dB at tt, ss_cold, ff_hot and ff_hot_low on the extraction.
+The VGA op-amp's own configuration, `signoff/vga_amp.toml` (kind analog, run by CI beside the channel's), signs off its layout: DRC clean in KLayout and Magic, LVS matching, 26723 um2, and an open-loop gain of at least 60 dB with OUT held at 0.15 V and at VDDA - 0.1 V while sourcing the feedback network's 66.5 uA peak: 68.5, 72.4, 63.0 and 63.8 dB at tt, ss_cold, ff_hot and ff_hot_low on the extraction.
 
-Other figures of the same benches: the charge gain is 0.506 mV/fC at the integrator (Cf 1.974 pF), the decay time constant 0.98 us, and the baseline 0.250 V at tt (model bench); the baseline is 0.237 to 0.263 V over the corners (pulse), with a mismatch sigma of about 9.5 mV at code 31 (30 samples, linearity). The highest full-scale peak among those samples is 1.60 V at ss_cold, and OUT reaches 1.794 V at tt in overload (overload). The VBASE_VGA impedance stays within 38 ohm from 10 Hz to 20 MHz at tt, ss_cold and ff_hot, and reaches 49.6 ohm near 8 MHz at ff_hot_low (stability); the plan's budget was 40 ohm, and the gain error it feeds is met. The integrator's input pair gives 0.54 of the 0.84 mV of output noise at tt (noise_spectrum, integrated over 10 kHz to 50 MHz).
+Other figures: the charge gain is 0.506 mV/fC at the integrator (Cf 1.974 pF), the decay time constant 0.98 us, and the baseline 0.250 V at tt (the model bench's parameters in the run named above); the baseline is 0.237 to 0.263 V over the corners (pulse, `make datasheet_plots`), with a mismatch sigma of about 9.5 mV at code 31 (linearity, 30 samples at ss_cold and ff_hot_low, an earlier signoff run on the same VGA; `make mismatch` in doc/verification.md gives 8.8 to 9.1 mV over 50 samples). The highest full-scale peak among those samples is 1.60 V at ss_cold, and OUT reaches 1.794 V at tt in overload (overload). The VBASE_VGA impedance stays within 38 ohm from 10 Hz to 20 MHz at tt, ss_cold and ff_hot, and reaches 49.6 ohm near 8 MHz at ff_hot_low (stability); the plan's budget was 40 ohm, and the gain error it feeds is met. The integrator's input pair gives 0.54 of the 0.84 mV of output noise at tt (noise_spectrum, integrated over 10 kHz to 50 MHz).
 
 ## Typical curves
 
-Made by `make datasheet_plots`: one `signoff sim` of the benches showcase, pulse, linearity, wakeup, noise_spectrum, overload and sipm at the four corners with no mismatch samples, then `doc/plots.tcl`. Extracted (vga_amp extracted, other cells schematic).
+Made by `make datasheet_plots`: one `signoff sim` of the benches showcase, pulse, linearity, wakeup, noise_spectrum, overload and sipm at the four corners with no mismatch samples, then `doc/plots.tcl`. Extracted (vga_amp extracted, other cells schematic). The curves below come from its run of 2026-12-23 (16 min 46 s on three cores).
 
 ![OUT for 0.2 pC at five codes](channel_pulses.png)
 

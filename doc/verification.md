@@ -222,5 +222,6 @@ Runs at tt, vga_amp extracted and the other cells schematic:
 | seq_gates (`signoff sim signoff/ansvelo.toml seq_gates --corner tt`) | gate level, alone | 2.2379 us | 2.4379 us | 7 min 8 s |
 | power with the probes of the count (build-only copy of benches/power.spice), default trtol | gate level, in the channel | 1.8559 us: four flip-flops missed one edge at 0.53 us | | 16 min; a simulation error, see doc/failures.md |
 | the same with trtol = 1 | gate level, in the channel | 2.2309 us; every step of the count seen in order | | 3.467 mW, VDDD 10.6 uA |
+| the same with trtol = 1 and no cap on the step, as benches/power.spice now runs | gate level, in the channel | 2.2309 us; the count 0 to 88 in order | | 3.467 mW, VDDD 10.5 uA; 13 min 34 s |
 
 The times differ by where EN falls between clock edges: 0.1 us in wakeup and power, against clock edges at 5.5 ns plus multiples of 25 ns, and 0.1 us against edges at 13 ns plus multiples of 25 ns in seq_gates. The gate-level wake-up, `benches/wakeup_gates.spice`, has not been run to its end: at about 25 minutes a corner it stays outside CI, and no row reads it.
