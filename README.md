@@ -91,9 +91,9 @@ make crossings     # each block's shortest bench and pulse at the five crossings
 make mismatch      # 50 mismatch samples of linearity (ss_cold, ff_hot_low) and gain (tt): mean, sigma, worst
 ```
 
-`.ci/run` builds everything, draws the layout, runs the tests and then `signoff run` on every configuration in `signoff/`: `signoff/ansvelo.toml` (every locked row at the four corners, the channel with the extracted vga_amp, and the planted faults comp_code_complement and decay_length_tenth) and `signoff/vga_amp.toml` (DRC, LVS, extraction, the open-loop gain row, the area and the planted fault input_pair_swap).
+`.ci/run` builds everything (the netlists, the compensation map, the sequencer's RTL for d_cosim and its gate-level netlist), draws the layout, runs the tests and then `signoff run` on every configuration in `signoff/`: `signoff/ansvelo.toml` (every locked row at the four corners, the channel with the extracted vga_amp, the model and the sequencer's benches, and four planted faults: comp_code_complement on stability, decay_length_tenth on the code-31 gain, the same patch as decay_length_tenth_model on the model's code-31 gain, and sequencer_count, the count cut to 8 clocks, on seq_bench) and `signoff/vga_amp.toml` (DRC, LVS, extraction, the open-loop gain row, the area and the planted fault input_pair_swap).
 
-On a fresh clone with an empty HOME and nothing else running, `.ci/run` took 27 min 18 s on 8 cores and exited 0: SIGNOFF OPEN for ansvelo (the spec rows took 1333 s, the planted faults 275 s) and SIGNOFF PASS for vga_amp. An earlier run took 37 min 46 s while `make mismatch` ran four simulations beside it.
+CI_TIME
 
 ## Tools
 

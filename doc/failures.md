@@ -77,6 +77,7 @@ Each failure met while designing the channel, with its cause and its fix. Figure
 - **A lenient JSON reader.** Tcl's stock JSON package read a garbled count "3a" as 3 and ignored text after the object. seq_flow reads the route's flat JSON with a strict reader of its own.
 - **The gate-level run did not end.** With a print step of 0.1 ns ngspice capped its step there, and seq_gates ran past 12 minutes. The print step is 1 ns with an explicit cap.
 - **The gate-level count skipped.** With 1 ns steps ngspice strode through the kit's flip-flops in 0.3 ns steps and some missed a carry: the count ran 3 to 6, or 23 to 28, and RST never fell within 2.8 us (seq_gates, tt). With the step capped at 0.25 ns and Gear integration the count ran right on the sequencer alone.
-- **The cap was not enough in the whole channel.** In the power bench four flip-flops of the count missed one edge at 0.53 us (15 to 31), and RST fell 1.856 us after EN in place of 2.23 us (power, tt, gate level). With the truncation-error tolerance trtol at 1 in place of 7 the count runs right, with or without the cap: RST falls 2.231 us after EN. The power bench runs with trtol 1 and no cap, and prints that time, rst_release_us.
+- **The cap was not enough in the whole channel.** In the power bench four flip-flops of the count missed one edge at 0.53 us (15 to 31), and RST fell 1.856 us after EN in place of 2.23 us (power, tt, gate level). With the truncation-error tolerance trtol at 1 in place of 7 the count runs right, with or without the cap: RST falls 2.231 us after EN. trtol 2 and 3 count right too at tt; the power bench runs with trtol 3 and no cap, prints that time, rst_release_us, and the row power_sequencer_count holds it to 2.2 to 2.26 us.
+- **CI took 34 minutes.** The gate-level power run took 821 s and started 738 s into the rows, since signoff starts runs in the order of the locked rows, so it finished last. It now reads 8 clock periods from 2.6 us in place of 16 from 2.9 us, and runs at trtol 3: about 600 s.
 - **The converter dropped assigns.** flow/gates_spice.tcl lost one end of each assign when it joined nets; its tests caught it.
 - **d_cosim nodes named alike.** ngspice's node names ignore case, so the cosimulation's output dG4 was the input bridge's dg4, and the operating point failed on a singular matrix. The digital nodes are named d_ for inputs and q_ for outputs.

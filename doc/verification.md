@@ -220,8 +220,12 @@ Runs at tt, vga_amp extracted and the other cells schematic:
 |---|---|---|---|---|
 | wakeup (signoff run, four corners) | RTL, d_cosim | 2.2331 us (2.2331 to 2.2335 us over the corners) | 2.4330 us | wake-up error 0.019 to 0.047% |
 | seq_gates (`signoff sim signoff/ansvelo.toml seq_gates --corner tt`) | gate level, alone | 2.2379 us | 2.4379 us | 7 min 8 s |
-| power with the probes of the count (build-only copy of benches/power.spice), default trtol | gate level, in the channel | 1.8559 us: four flip-flops missed one edge at 0.53 us | | 16 min; a simulation error, see doc/failures.md |
-| the same with trtol = 1 | gate level, in the channel | 2.2309 us; every step of the count seen in order | | 3.467 mW, VDDD 10.6 uA |
-| the same with trtol = 1 and no cap on the step, as benches/power.spice now runs | gate level, in the channel | 2.2309 us; the count 0 to 88 in order | | 3.467 mW, VDDD 10.5 uA; 13 min 34 s |
+| power with the probes of the count (copies of benches/power.spice kept under build/), default trtol, step capped at 0.25 ns | gate level, in the channel | 1.8559 us: four flip-flops missed one edge at 0.53 us | | 16 min; a simulation error, see doc/failures.md |
+| the same with trtol = 1, vga_amp schematic | gate level, in the channel | 2.2309 us; every step of the count seen in order | | 3.467 mW, VDDD 10.6 uA |
+| the same with trtol = 1 and no cap on the step | gate level, in the channel | 2.2309 us; the count 0 to 88 in order | | 3.467 mW, VDDD 10.5 uA; 13 min 34 s |
+| trtol = 2, no cap, read from 2.6 to 2.8 us | gate level, in the channel | 2.2309 us | | 3.4689 mW, VDDD 10.9 uA; 651 s |
+| trtol = 3, no cap, read from 2.6 to 2.8 us, as benches/power.spice now runs | gate level, in the channel | 2.2309 us | | 3.4703 mW, VDDD 11.7 uA; 581 s |
 
 The times differ by where EN falls between clock edges: 0.1 us in wakeup and power, against clock edges at 5.5 ns plus multiples of 25 ns, and 0.1 us against edges at 13 ns plus multiples of 25 ns in seq_gates. The gate-level wake-up, `benches/wakeup_gates.spice`, has not been run to its end: at about 25 minutes a corner it stays outside CI, and no row reads it.
+
+The runs of trtol 1 with the 0.25 ns cap and with no cap simulated vga_amp as its schematic; those of trtol 2 and 3 its extraction, as CI does. The power row reads the last. In the first CI run on a clean clone the power bench, then at trtol 1 over 3.3 us, took 821 s and started 738 s into the rows (signoff starts runs in the order of the rows, and the power row follows the 64 linearity runs), so it finished last and CI took 34 min 3 s. The shorter read and trtol 3 cut it to about 600 s, and the row power_sequencer_count holds the sequencer's release to 2.2 to 2.26 us, so that a count that skips fails CI.
