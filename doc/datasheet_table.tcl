@@ -120,6 +120,7 @@ if {[info exists argv0] && [file tail $argv0] eq "datasheet_table.tcl"} {
         wakeup {Amplitude 3 us after enable against steady state, 0.2 pC} {extracted, sequencer RTL}
         powerdown_current {Power-down current of VDDA, reference off} extracted
         active_power {Active power, VDDA and VDDD, clock running} {extracted, sequencer gate level}
+        power_sequencer_count {Release of RST after EN in the power run (own row)} {sequencer gate level}
         stability {Least loop phase margin} extracted
         risetime_ratio {Slowest over fastest risetime across codes (stretch)} extracted
         model_agreement {Model against transistors, 0.2 pC at code 16} {model and extracted}

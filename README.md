@@ -57,7 +57,7 @@ The figures below come from one `signoff run signoff/ansvelo.toml` on the repair
 | Sequencer outputs unknown after reset | 0 | 0 | | | | seq_reset (Icarus, no corner) |
 | Routed sequencer: violations; slack slow, fast (5% derate) | 0; at least 0 ns | 0; 0.491 ns, 0.168 ns | | | | seq_flow (no corner) |
 
-The least phase margin is the VBASE_VGA buffer's in every corner. The integrator's loop has 75 to 77 deg (72 to 75 deg in reset), and the VGA's at least 73.7 deg over all 32 codes with OUT at rest, at 0.9 V, at 1.3 V and at VDDA - 0.15 V (76.7 deg there at ff_hot_low). VBASE_VGA stays within 38 ohm from 10 Hz to 20 MHz at tt, ss_cold and ff_hot, but reaches 49.6 ohm near 8 MHz at ff_hot_low against the plan's 40 ohm; the gain error that it feeds is met, and the figure stands in `signoff/pending` as a budget. In the mismatch samples the output baseline at code 31 has a mean of 0.2355 V and a sigma of 9.5 mV at both corners (0.211 to 0.251 V), about 28 mV 3-sigma against the plan's 20 mV, also a budget in `signoff/pending`; the highest full-scale peak is 1.602 V (ss_cold), and the nonlinearity stays within 0.14%. Before the repair, ff_hot_low gave 0.252% of nonlinearity nominally and 0.385% in the worst of 30 samples (the same run on the schematic). The active power is taken with the sequencer's gate-level netlist running on its 40 MHz clock from VDDD (12.2 uA, 22 uW of the 3.47 mW). The wake-up row runs the sequencer's RTL through ngspice's d_cosim: RST and CLAMP are released 2.233 us and READY rises 2.433 us after EN at tt, and the biases have settled 1.02 us after EN.
+The least phase margin is the VBASE_VGA buffer's in every corner. The integrator's loop has 75 to 77 deg (72 to 75 deg in reset), and the VGA's at least 73.7 deg over all 32 codes with OUT at rest, at 0.9 V, at 1.3 V and at VDDA - 0.15 V (76.7 deg there at ff_hot_low). VBASE_VGA stays within 38 ohm from 10 Hz to 20 MHz at tt, ss_cold and ff_hot, but reaches 49.6 ohm near 8 MHz at ff_hot_low against the plan's 40 ohm; the gain error that it feeds is met, and the figure stands in `signoff/pending` as a budget. In the mismatch samples the output baseline at code 31 has a mean of 0.2355 V and a sigma of 9.5 mV at both corners (0.211 to 0.251 V), about 28 mV 3-sigma against the plan's 20 mV, also a budget in `signoff/pending`; the highest full-scale peak is 1.602 V (ss_cold), and the nonlinearity stays within 0.14%. Before the repair, ff_hot_low gave 0.252% of nonlinearity nominally and 0.385% in the worst of 30 samples (the same run on the schematic). The active power is taken with the sequencer's gate-level netlist running on its 40 MHz clock from VDDD (11.7 uA, 21 uW of the 3.47 mW). The wake-up row runs the sequencer's RTL through ngspice's d_cosim: RST and CLAMP are released 2.233 us and READY rises 2.433 us after EN at tt, and the biases have settled 1.02 us after EN.
 
 The drawn op-amp has its own configuration, `signoff/vga_amp.toml` (kind analog): DRC clean in KLayout and Magic, LVS matching (75 devices and 11 ports; the dummy fingers at the pair's ends, every terminal on TAIL, drop out), 26723 um2 against the plan's 30000, and an open-loop gain of at least 63.0 dB (ff_hot) against 60 dB at the four corners on the extraction (68.5, 72.4, 63.0 and 63.8 dB at tt, ss_cold, ff_hot and ff_hot_low), with OUT held at 0.15 V and at VDDA - 0.1 V while sourcing the feedback network's 66.5 uA peak. LVS compares the resistors' expression-valued lengths: a nulling resistor drawn 3% short fails it. Its planted fault, the input pair's drains swapped in the layout script, fails LVS.
 
@@ -93,7 +93,7 @@ make mismatch      # 50 mismatch samples of linearity (ss_cold, ff_hot_low) and 
 
 `.ci/run` builds everything (the netlists, the compensation map, the sequencer's RTL for d_cosim and its gate-level netlist), draws the layout, runs the tests and then `signoff run` on every configuration in `signoff/`: `signoff/ansvelo.toml` (every locked row at the four corners, the channel with the extracted vga_amp, the model and the sequencer's benches, and four planted faults: comp_code_complement on stability, decay_length_tenth on the code-31 gain, the same patch as decay_length_tenth_model on the model's code-31 gain, and sequencer_count, the count cut to 8 clocks, on seq_bench) and `signoff/vga_amp.toml` (DRC, LVS, extraction, the open-loop gain row, the area and the planted fault input_pair_swap).
 
-CI_TIME
+On a fresh clone of commit b9300cb with an empty HOME and nothing else running, `.ci/run` took 30 min 25 s on 8 cores and exited 0: SIGNOFF PASS for ansvelo (the spec rows took 1332 s, the four planted faults 459 s) and SIGNOFF PASS for vga_amp. That is 25 s over the plan's 30 minutes; it stands in `signoff/pending` as a budget. signoff starts runs in the order of the locked rows, so the gate-level power run (561 s) starts after the 64 linearity runs and finishes last. The run before it, with the power bench at trtol 1 over 3.3 us (821 s), took 34 min 3 s.
 
 ## Tools
 
