@@ -1,6 +1,6 @@
 * Fixture of the wake-up bench: the whole channel with the sequencer as its RTL in Icarus, through
 * ngspice's d_cosim (build/cosim/ansvelo_seq.vvp, made by `make`), in place of its gate-level
-* netlist, whose wake-up run takes about 20 minutes a corner (benches/wakeup_gates.spice). The
+* netlist, whose wake-up run takes about 40 minutes a corner (benches/wakeup_gates.spice). The
 * subcircuit has the ports and inner names of ansvelo_channel, so that both benches read the same
 * nodes. Each logic output drives the core through about 1 kohm with 1 ns edges and 20 fF of wire,
 * from the corner's logic supply. A deck sets code, q, tq, q2 and tq2 and drives en_drive and IREF.

@@ -26,7 +26,8 @@ foreach node {vbase_int vbase_vga vgate} {
 lassign [measure::worst $settle max] node value
 measure::print_figure bias_settle_us $value
 
-# The sequencer's gate-level netlist: RST and CLAMP released, and READY raised, after EN
+# The sequencer (its RTL through d_cosim here, or its gate-level netlist in wakeup_gates):
+# RST and CLAMP released, and READY raised, after EN
 # logic levels cross half the corner's supply, which the logic supply follows
 if {![info exists env(SIGNOFF_VDD)]} { error "wakeup: SIGNOFF_VDD is not set; run the bench through signoff" }
 set half [expr {0.5 * $env(SIGNOFF_VDD)}]
