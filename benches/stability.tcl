@@ -1,7 +1,8 @@
 # Stability bench: the loop gain of every feedback amplifier, and the impedance of VBASE_VGA seen by
 # the VGA's legs. The integrator loop is broken at int_amp's output, normal and
 # in reset; the VGA loop at vga_amp's output, at every gain code with its compensation code, with
-# OUT at rest and held at 0.9 V, 1.3 V and VDDA - 0.15 V.
+# OUT at rest and held at 0.9 V, 1.3 V and VDDA - 0.15 V, and under CLAMP, where vga_fb makes the
+# op-amp a follower of VBASE_VGA with the compensation code that the sequencer holds then.
 source [file join [file dirname [info script]] deck.tcl]
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -42,18 +43,19 @@ set common {
 .include design/comp_map.spice
 .include design/integrator.spice
 .include design/vga.spice
-.param code=31 reset=0 hold=0
+.param code=31 reset=0 hold=0 clamp=0
 Vdda VDDA 0 {vdd}
 Vbench BENCH 0 {vdd}
 Iref BENCH IREF 10e-6
 Ven EN_A 0 {vdd}
 Vrst RST 0 {vdd * reset}
-Vclamp CLAMP 0 0
+Vclamp CLAMP 0 {vdd * clamp}
 Vg4 G4 0 {vdd * code_bit(code, 4)}
 Vg3 G3 0 {vdd * code_bit(code, 3)}
 Vg2 G2 0 {vdd * code_bit(code, 2)}
 Vg1 G1 0 {vdd * code_bit(code, 1)}
 Vg0 G0 0 {vdd * code_bit(code, 0)}
+* the sequencer holds C at the map's code for the gain code under CLAMP too
 Vc2 C2 0 {vdd * code_bit(comp_code(code), 2)}
 Vc1 C1 0 {vdd * code_bit(comp_code(code), 1)}
 Vc0 C0 0 {vdd * code_bit(comp_code(code), 0)}
@@ -113,7 +115,21 @@ foreach hold 0 0.9 1.3 -0.15
     echo "out_c{$code}_h{$hold} = $&out_dc"
 }
 append vga [injections "loop_vga_c{\$code}_h{\$hold}.txt" out amp_out vinject iinject]
-append vga "  end\nend\n.endc\n"
+append vga "  end\nend\n"
+# Under CLAMP: the op-amp follows VBASE_VGA through the input switch, FB on OUT through the follow
+# switch; the loop through the clamp nfet and VBASE_VGA back to INP passes through OUT as well.
+append vga {
+alterparam hold = 0
+alterparam clamp = 1
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  alterparam code = $code
+  reset
+  op
+  let out_dc = v(out)
+  echo "out_c{$code}_clamp = $&out_dc"
+}
+append vga [injections "loop_vga_c{\$code}_clamp.txt" out amp_out vinject iinject]
+append vga "end\n.endc\n"
 set log [deck::run stability_vga $vga]
 foreach hold {0 0.9 1.3 -0.15} name {at_rest held_0v9 held_1v3 held_top} {
     foreach code [measure::range 0 31] {
@@ -123,6 +139,12 @@ foreach hold {0 0.9 1.3 -0.15} name {at_rest held_0v9 held_1v3 held_top} {
     lassign [measure::worst [dict get $vga_margins $name] min] code value
     dict set margins "vga_code${code}_$name" $value
 }
+foreach code [measure::range 0 31] {
+    dict set vga_margins under_clamp $code [margin_of [file join $dir loop_vga_c${code}_clamp.txt]]
+    dict set vga_out under_clamp $code [deck::value $log out_c${code}_clamp]
+}
+lassign [measure::worst [dict get $vga_margins under_clamp] min] code value
+dict set margins "vga_code${code}_under_clamp" $value
 
 # VBASE_VGA with the VGA at code 31 as its load: the impedance at the legs' end, and the buffer's
 # loop by Blackman's relation at its output, whose short kills the loop. The open loop holds the
@@ -168,7 +190,7 @@ measure::print_figure pm_min_deg $value
 puts "least phase margin: $where"
 measure::print_figure pm_integrator_deg [dict get $margins integrator]
 measure::print_figure pm_integrator_reset_deg [dict get $margins integrator_reset]
-foreach name {at_rest held_0v9 held_1v3 held_top} figure {rest 0v9 1v3 top} {
+foreach name {at_rest held_0v9 held_1v3 held_top under_clamp} figure {rest 0v9 1v3 top clamp} {
     measure::print_figure pm_vga_${figure}_min_deg [lindex [measure::worst [dict get $vga_margins $name] min] 1]
     measure::print_figure out_${figure}_min_v [lindex [measure::worst [dict get $vga_out $name] min] 1]
     measure::print_figure out_${figure}_max_v [lindex [measure::worst [dict get $vga_out $name] max] 1]
