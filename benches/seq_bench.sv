@@ -130,7 +130,13 @@ module seq_bench;
   always @(g) g_change_time = $realtime;
   always @(c) c_change_time = $realtime;
 
-  // Whole-run watches: READY against RST and CLAMP, EN_A against EN, C against G
+  // C that the sequencer must set: gain code 0's under CLAMP, where the VGA is a follower, and
+  // G's when the clamp is open
+  function automatic int expected_comp(input logic clamp_now, input logic [4:0] gain_now);
+    return comp_map[clamp_now === 1'b0 ? gain_now : 5'd0];
+  endfunction
+
+  // Whole-run watches: READY against RST and CLAMP, EN_A against EN, C against G and CLAMP
   int    ready_clashes = 0, en_a_misses = 0, code_misses = 0;
   string ready_clash_at = "", en_a_miss_at = "", code_miss_at = "";
 
@@ -145,8 +151,8 @@ module seq_bench;
       if (en_a_misses == 0) en_a_miss_at = $sformatf("at %0.1f ns", $realtime);
       en_a_misses++;
     end
-    if (map_error == "" && ^g !== 1'bx && c !== comp_map[g]) begin
-      if (code_misses == 0) code_miss_at = $sformatf("at %0.1f ns G %0d C %0d", $realtime, g, c);
+    if (map_error == "" && ^g !== 1'bx && c !== expected_comp(clamp, g)) begin
+      if (code_misses == 0) code_miss_at = $sformatf("at %0.1f ns G %0d CLAMP %b C %0d", $realtime, g, clamp, c);
       code_misses++;
     end
   end
@@ -229,7 +235,8 @@ module seq_bench;
                       READY_CLOCKS)));
   endtask
 
-  // A gain change while enabled: one edge for G, C and CLAMP, 16 clamp clocks, READY 8 clocks later
+  // A gain change while enabled: one edge for G, CLAMP and C (gain code 0's), 16 clamp clocks, C to
+  // the table's code for G on the edge where the clamp opens, READY 8 clocks later
   task automatic check_gain_change(input string tag, input logic [4:0] code);
     int change_edge, rst_rises_before;
     realtime change_time;
@@ -239,11 +246,11 @@ module seq_bench;
     change_time = $realtime;
     #1;
     change_edge = edges;
-    check({tag, "_one_edge"}, g === code && c === comp_map[code] && g_change_time == change_time
+    check({tag, "_one_edge"}, g === code && c === comp_map[0] && g_change_time == change_time
                               && c_change_time == change_time && clamp === 1'b1
                               && clamp_rise_edge == change_edge,
-          $sformatf("G %0d C %0d (table %0d) CLAMP %b on the edge at %0.1f ns; G moved at %0.1f ns, C at %0.1f ns",
-                    g, c, comp_map[code], clamp, change_time, g_change_time, c_change_time));
+          $sformatf("G %0d C %0d (code 0's %0d) CLAMP %b on the edge at %0.1f ns; G moved at %0.1f ns, C at %0.1f ns",
+                    g, c, comp_map[0], clamp, change_time, g_change_time, c_change_time));
     check({tag, "_ready_low"}, ready === 1'b0 && ready_fall_edge == change_edge,
           $sformatf("READY %b on the edge of the change, last fell at clock %0d, the change was clock %0d",
                     ready, ready_fall_edge, change_edge));
@@ -251,6 +258,9 @@ module seq_bench;
     check({tag, "_clamp_16"}, clamp_fall_edge - change_edge == GAIN_CLAMP_CLOCKS,
           $sformatf("CLAMP high for %0d clocks, %0d expected", clamp_fall_edge - change_edge,
                     GAIN_CLAMP_CLOCKS));
+    check({tag, "_c_at_open"}, c === comp_map[code] && c_change_time == clamp_fall_time,
+          $sformatf("C %0d (table %0d), last moved at %0.1f ns, the clamp opened at %0.1f ns", c,
+                    comp_map[code], c_change_time, clamp_fall_time));
     check({tag, "_ready_8"}, ready === 1'b1 && ready_rise_edge - clamp_fall_edge == READY_CLOCKS,
           $sformatf("READY %b, rose %0d clocks after the clamp opened, %0d expected", ready,
                     ready_rise_edge - clamp_fall_edge, READY_CLOCKS));
@@ -301,17 +311,17 @@ module seq_bench;
           $sformatf("OUT moved %0.4f V for 0.2 pC with CLAMP %b", peak, clamp));
     wait_ready(GAIN_CLAMP_CLOCKS + READY_CLOCKS + 10);
 
-    // G and C at every gain code, C against the table
+    // G and C at every gain code once the clamp has opened, C against the table
     check("comp_map_read", map_error == "", map_error);
     misses = 0;
     detail = "";
     for (int code = 0; code < 32; code++) begin
       set_gain(code[4:0]);
       @(posedge clk);
-      #1;
-      if (g !== code[4:0] || c !== comp_map[code]) begin
-        if (misses < 4) detail = {detail, $sformatf(" code %0d: G %0d C %0d, table %0d;", code, g, c,
-                                                    comp_map[code])};
+      wait_ready(GAIN_CLAMP_CLOCKS + READY_CLOCKS + 10);
+      if (g !== code[4:0] || c !== comp_map[code] || ready !== 1'b1) begin
+        if (misses < 4) detail = {detail, $sformatf(" code %0d: G %0d C %0d READY %b, table %0d;", code, g,
+                                                    c, ready, comp_map[code])};
         misses++;
       end
     end
@@ -383,7 +393,7 @@ module seq_bench;
     check("en_a_follows_en", en_a_misses == 0,
           $sformatf("%0d misses, first %s", en_a_misses, en_a_miss_at));
     check("c_follows_g", map_error == "" && code_misses == 0,
-          $sformatf("%0d clock edges with C off the table, first %s%s", code_misses, code_miss_at, map_error));
+          $sformatf("%0d clock edges with C off the table (gain code 0's under CLAMP), first %s%s", code_misses, code_miss_at, map_error));
 
     $display("checks %0d failures %0d", checks, failures);
     $finish(0);

@@ -55,10 +55,10 @@ Vg3 G3 0 {vdd * code_bit(code, 3)}
 Vg2 G2 0 {vdd * code_bit(code, 2)}
 Vg1 G1 0 {vdd * code_bit(code, 1)}
 Vg0 G0 0 {vdd * code_bit(code, 0)}
-* the sequencer holds C at the map's code for the gain code under CLAMP too
-Vc2 C2 0 {vdd * code_bit(comp_code(code), 2)}
-Vc1 C1 0 {vdd * code_bit(comp_code(code), 1)}
-Vc0 C0 0 {vdd * code_bit(comp_code(code), 0)}
+* C as the sequencer sets it: the map's code for the gain, and gain code 0's under CLAMP
+Vc2 C2 0 {vdd * code_bit(comp_code(clamp ? 0 : code), 2)}
+Vc1 C1 0 {vdd * code_bit(comp_code(clamp ? 0 : code), 1)}
+Vc0 C0 0 {vdd * code_bit(comp_code(clamp ? 0 : code), 0)}
 Xbias VDDA 0 IREF EN_A RST IB_INT IB_VGA VBASE_INT VBASE_VGA VGATE bias
 Rwire_vbase_vga VBASE_VGA VBASE_VGA_FAR 4
 Cwire_vbase_vga VBASE_VGA_FAR 0 60f

@@ -8,9 +8,12 @@
 // of EN at the slowest corner, about a third of the count to spare), releases both on one edge and
 // raises READY 8 clocks later, once the VGA has left the clamp.
 //
-// G and C follow GAIN on one edge, C looked up in the generated compensation map. A gain change
-// while enabled holds CLAMP for 16 clocks and READY low meanwhile, and READY comes back 8 clocks
-// after the clamp opens, as at wake-up. GAIN is synchronous to CLK. Every output except EN_A comes
+// G follows GAIN on one edge. While CLAMP is high the VGA is a follower of VBASE_VGA, whose
+// feedback factor of about 1 needs the compensation of the highest feedback factor in the map, so
+// C is the map's code for gain code 0 (all branches on); on the edge where CLAMP falls, C becomes
+// the map's code for G. A gain change while enabled holds CLAMP for 16 clocks and READY low
+// meanwhile, and READY comes back 8 clocks after the clamp opens, as at wake-up; those 8 clocks
+// also cover the VGA's settling from the follower's compensation to the gain's. GAIN is synchronous to CLK. Every output except EN_A comes
 // from a flip-flop, so the analog lines never see a decoding glitch.
 
 module ansvelo_seq
@@ -23,7 +26,7 @@ module ansvelo_seq
   output logic       RST,    // integrator reset, high in power-down and during the count
   output logic       CLAMP,  // output clamp, high with RST and for 16 clocks after a gain change
   output logic [4:0] G,      // gain code of the VGA's legs
-  output logic [2:0] C,      // compensation code of the VGA's Miller branches
+  output logic [2:0] C,      // compensation code of the VGA's Miller branches: code 0's under CLAMP
   output logic       READY   // channel ready to measure
 );
 
@@ -78,7 +81,7 @@ module ansvelo_seq
       CLAMP  <= clamp_next;
       READY  <= ready_next;
       G      <= GAIN;
-      C      <= comp_code(GAIN);
+      C      <= clamp_next ? comp_code(5'd0) : comp_code(GAIN);
     end
 
 endmodule
