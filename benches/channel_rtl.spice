@@ -1,9 +1,11 @@
-* Fixture of the wake-up bench: the whole channel with the sequencer as its RTL in Icarus, through
+* Fixture of the wake-up and gain-change benches: the whole channel with the sequencer as its RTL in Icarus, through
 * ngspice's d_cosim (build/cosim/ansvelo_seq.vvp, made by `make`), in place of its gate-level
 * netlist, whose wake-up run takes about 40 minutes a corner (benches/wakeup_gates.spice). The
 * subcircuit has the ports and inner names of ansvelo_channel, so that both benches read the same
 * nodes. Each logic output drives the core through about 1 kohm with 1 ns edges and 20 fF of wire,
-* from the corner's logic supply. A deck sets code, q, tq, q2 and tq2 and drives en_drive and IREF.
+* from the corner's logic supply. A deck sets code, q, tq, q2 and tq2 and drives en_drive and IREF;
+* GAIN is code_before until t_change and code after it (a deck with no gain change sets both codes
+* alike).
 
 .include design/comp_map.spice
 .include design/integrator.spice
@@ -63,14 +65,19 @@ Vclk clk_drive 0 PULSE(0 {vddd} 5n 1n 1n 11.5n 25n)
 Rclk clk_drive CLK 1k
 Cclk CLK 0 30f
 
-* enable and gain code through about 1 kohm, 20 fF of wire at each pin
+* enable and gain code through about 1 kohm, 20 fF of wire at each pin; the code moves in 1 ns
 Ren en_drive EN 1k
 Cen EN 0 20f
-Vgain4 gain4_drive 0 {vddd * code_bit(code, 4)}
-Vgain3 gain3_drive 0 {vddd * code_bit(code, 3)}
-Vgain2 gain2_drive 0 {vddd * code_bit(code, 2)}
-Vgain1 gain1_drive 0 {vddd * code_bit(code, 1)}
-Vgain0 gain0_drive 0 {vddd * code_bit(code, 0)}
+Vgain4 gain4_drive 0 PWL(0 {vddd * code_bit(code_before, 4)} {t_change} {vddd * code_bit(code_before, 4)}
++ {t_change + 1n} {vddd * code_bit(code, 4)})
+Vgain3 gain3_drive 0 PWL(0 {vddd * code_bit(code_before, 3)} {t_change} {vddd * code_bit(code_before, 3)}
++ {t_change + 1n} {vddd * code_bit(code, 3)})
+Vgain2 gain2_drive 0 PWL(0 {vddd * code_bit(code_before, 2)} {t_change} {vddd * code_bit(code_before, 2)}
++ {t_change + 1n} {vddd * code_bit(code, 2)})
+Vgain1 gain1_drive 0 PWL(0 {vddd * code_bit(code_before, 1)} {t_change} {vddd * code_bit(code_before, 1)}
++ {t_change + 1n} {vddd * code_bit(code, 1)})
+Vgain0 gain0_drive 0 PWL(0 {vddd * code_bit(code_before, 0)} {t_change} {vddd * code_bit(code_before, 0)}
++ {t_change + 1n} {vddd * code_bit(code, 0)})
 Rgain4 gain4_drive GAIN4 1k
 Rgain3 gain3_drive GAIN3 1k
 Rgain2 gain2_drive GAIN2 1k
