@@ -13,13 +13,10 @@ set half [expr {0.5 * $env(SIGNOFF_VDD)}]
 
 # logic edges after the change, crossing half the corner's supply: G0 and CLAMP rise on the edge
 # of the change, CLAMP and C0 (C from 7 to 0) fall on the edge where the clamp opens, READY rises
-proc falling_cross {times values level from} {
-    return [measure::rising_cross $times [lmap v $values {expr {-$v}}] [expr {-$level}] $from]
-}
 set g_moves [measure::rising_cross $times [dict get $columns v(xchannel.g0)] $half $change]
 set clamp_rises [measure::rising_cross $times [dict get $columns v(xchannel.clamp)] $half $change]
-set clamp_falls [falling_cross $times [dict get $columns v(xchannel.clamp)] $half $clamp_rises]
-set c_moves [falling_cross $times [dict get $columns v(xchannel.c0)] $half $change]
+set clamp_falls [measure::falling_cross $times [dict get $columns v(xchannel.clamp)] $half $clamp_rises]
+set c_moves [measure::falling_cross $times [dict get $columns v(xchannel.c0)] $half $change]
 set ready_rises [measure::rising_cross $times [dict get $columns v(ready)] $half $clamp_falls]
 if {abs($c_moves - $clamp_falls) > 5e-9} {
     error "gain_change: C moved at [expr {1e6 * $c_moves}] us, the clamp opened at [expr {1e6 * $clamp_falls}] us"

@@ -74,6 +74,19 @@ proc measure::rising_cross {times values level from} {
     error "the signal never rises through $level"
 }
 
+# First time at or after 'from' at which the values fall through level, interpolated: a logic line
+# opening, read as its crossing of half the supply.
+proc measure::falling_cross {times values level from} {
+    if {[llength $times] != [llength $values]} { error "falling_cross: times and values differ in length" }
+    foreach v $values {
+        if {![string is double -strict $v]} { error "falling_cross: sample '$v' is no number" }
+    }
+    if {[catch {rising_cross $times [lmap v $values {expr {-$v}}] [expr {-$level}] $from} t]} {
+        error "the signal never falls through $level"
+    }
+    return $t
+}
+
 # A positive output pulse that starts at t0 and decays slowly.
 # Baseline: mean before t0. Peak: highest point in the 150 ns after t0.
 # Risetime: 10 to 90% of the amplitude on the rising edge.

@@ -32,8 +32,7 @@ measure::print_figure bias_settle_us $value
 if {![info exists env(SIGNOFF_VDD)]} { error "wakeup: SIGNOFF_VDD is not set; run the bench through signoff" }
 set half [expr {0.5 * $env(SIGNOFF_VDD)}]
 foreach {name signal} {rst_release_us v(xchannel.rst) clamp_release_us v(xchannel.clamp)} {
-    set negated [lmap v [dict get $columns $signal] {expr {-$v}}]
-    measure::print_figure $name [expr {1e6 * ([measure::rising_cross $times $negated [expr {-$half}] $enable] - $enable)}]
+    measure::print_figure $name [expr {1e6 * ([measure::falling_cross $times [dict get $columns $signal] $half $enable] - $enable)}]
 }
 measure::print_figure ready_us [expr {1e6 * ([measure::rising_cross $times [dict get $columns v(ready)] $half $enable] - $enable)}]
 

@@ -119,6 +119,7 @@ if {[info exists argv0] && [file tail $argv0] eq "datasheet_table.tcl"} {
         nonlinearity_mismatch {Nonlinearity with mismatch} extracted
         wakeup {Amplitude 3 us after enable against steady state, 0.2 pC} {extracted, sequencer RTL}
         wakeup_out_clamped {OUT's highest value while CLAMP is high at wake-up (own row)} {extracted, sequencer RTL}
+        gain_change_ready {Amplitude one clock after READY returns from a change of code 0 to 31 against steady state, 0.2 pC (own row)} {extracted, sequencer RTL}
         powerdown_current {Power-down current of VDDA, reference off} extracted
         active_power {Active power, VDDA and VDDD, clock running} {extracted, sequencer gate level}
         power_sequencer_count {Release of RST after EN in the power run (own row)} {sequencer gate level}

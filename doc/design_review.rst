@@ -284,3 +284,8 @@ README's first command on a fresh clone, and the output during wake-up. No limit
        follows VBASE_VGA; 1 pF on VBN_AB keeps the class-AB output off until the first stage
        is biased; the clamp nfet is 8/0.15. OUT peaks at 0.28 to 0.35 V under CLAMP.
      - wakeup at four corners, which prints out_clamp_max_v; the own row wakeup_out_clamped
+   * - 27
+     - Under CLAMP the VGA, a follower, had 37.8 deg at ss_cold with C from the map.
+     - high
+     - Under CLAMP the sequencer sets C to gain code 0's, every branch on: 71.8 to 78.3 deg.
+     - stability under CLAMP; gain_change_ready; seq_bench

@@ -339,3 +339,14 @@ check_error "max while high: condition at the level is not high" {measure::max_w
 check_error "max while high: empty lists" {measure::max_while_high {} {} 0.9} "*no samples*"
 check_error "max while high: unequal lengths" {measure::max_while_high $ramp [lrange $gate 1 end] 0.9} "*differ in length*"
 check_error "max while high: a garbled sample" {measure::max_while_high {0.1 x 0.3} {1.8 1.8 1.8} 0.9} "*is no number*"
+
+# falling cross: a line opening through half its level, from a given time on
+set times {0 1 2 3 4 5 6}
+set twice {1.8 1.8 0 0 1.8 1.8 0}
+check_near "falling cross: interpolated at half the swing" {measure::falling_cross $times $twice 0.9 0} 1.5 1e-12
+check_near "falling cross: the second fall after its start" {measure::falling_cross $times $twice 0.9 3} 5.5 1e-12
+check_near "falling cross: a quarter of the way down" {measure::falling_cross {0 1} {1.8 0} 1.35 0} 0.25 1e-12
+check_error "falling cross: a rising signal never falls" {measure::falling_cross {0 1 2} {0 0.9 1.8} 0.9 0} "*never falls*"
+check_error "falling cross: none after the start" {measure::falling_cross $times $twice 0.9 7} "*never falls*"
+check_error "falling cross: unequal lengths" {measure::falling_cross $times [lrange $twice 1 end] 0.9 0} "*differ in length*"
+check_error "falling cross: a garbled sample" {measure::falling_cross {0 1 2} {1.8 x 0} 0.9 0} "*is no number*"

@@ -26,7 +26,7 @@ Ansvelo is a power-gated charge channel for photomultiplier and SiPM readout chi
 | layouts of vga_amp, int_amp, int_fb | `layout/vga_amp.tcl`, `layout/int_amp.tcl`, `layout/int_fb.tcl`, `layout/draw.tcl` | Magic scripts: the kit's generated devices placed in rows and wired from their own terminals, sizes read from the netlist |
 | finger merge | `layout/merge.tcl` | joins the fingers of signoff's per-finger extraction into one line a device (w, ad, as, pd, ps summed, nf the count), the netlist that every row simulates |
 | ansvelo_channel | `design/ansvelo_channel.spice` | the core and the sequencer's gate-level netlist (`make gates`), with the control lines' wire loads |
-| ansvelo_seq | `rtl/ansvelo_seq.sv` | sequencer: asynchronous power-down on EN low, two-flop synchroniser, 88 clocks of RST and CLAMP, READY 8 clocks later, 16 clocks of CLAMP on a gain change |
+| ansvelo_seq | `rtl/ansvelo_seq.sv` | sequencer: asynchronous power-down on EN low, two-flop synchroniser, 88 clocks of RST and CLAMP, READY 8 clocks later, 16 clocks of CLAMP on a gain change; C at gain code 0's (every Miller branch on) while CLAMP is high, where the VGA is a follower |
 | sequencer flow | `flow/` | the stock OpenROAD flow on sky130hd at 40 MHz, slow and fast corners with a 5% derate; `flow/gates_spice.tcl` turns its synthesis into SPICE |
 | ansvelo_model | `model/ansvelo_model.sv`, `model/ansvelo_detector.sv` | real-number model of the core: charge gain and decay, integrator poles, the VGA's gain, divider settling and poles at each code, baseline, rails, seeded noise |
 

@@ -143,9 +143,11 @@ The sequencer `rtl/ansvelo_seq.sv` runs on CLK at 40 MHz (25 ns). Times after EN
 | READY rises | 8 after RST and CLAMP | 2.425 to 2.45 us after EN; 2.433 us (RTL, wakeup, tt), 2.438 us (gate level, seq_gates, tt) | wakeup, seq_gates |
 | Biases settled within 1 mV of their value at the release | | 0.62 us (ss_cold) to 1.08 us (ff_hot) after EN; 0.80 us at tt (vga_amp, int_amp and int_fb extracted) | wakeup |
 | First pulse read within 1% of steady state | | 3 us after EN (the wake-up row) | wakeup |
-| GAIN changes while enabled: G and C move | the next edge | | seq_bench (RTL) |
-| CLAMP held after a gain change, READY low | 16 | 400 ns | seq_bench (RTL) |
-| READY back after the clamp opens | 8 | 200 ns (600 ns after the change) | seq_bench (RTL) |
+| GAIN changes while enabled: G moves, CLAMP rises, C goes to gain code 0's (every Miller branch on, for the VGA as a follower) | the next edge | | seq_bench (RTL) |
+| CLAMP held after a gain change, READY low | 16 | 400 ns | seq_bench, gain_change (RTL) |
+| CLAMP falls, C goes to the map's code for G | the same edge | | seq_bench, gain_change (RTL) |
+| READY back after the clamp opens | 8 | 200 ns (600 ns after the change) | seq_bench, gain_change (RTL) |
+| First pulse read within 1% of steady state after a gain change | | one clock after READY (own row gain_change_ready, code 0 to 31) | gain_change |
 | EN falls: EN_A low, RST and CLAMP high, READY low | none, the clock may be stopped | one gate and one flip-flop reset delay | seq_bench (RTL) |
 | An EN glitch shorter than a clock period, or a drop during the count | | restarts the whole sequence | seq_bench (RTL) |
 

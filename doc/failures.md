@@ -100,3 +100,8 @@ Each failure met while designing the channel, with its cause and its fix. Figure
 - **OUT rose to within 0.08 V of VDDA under CLAMP.** 0.3 to 0.4 us after EN, OUT reached 1.64 to 1.81 V (wakeup, four corners, the review's reading of the waveform). Two causes: VINT overshoots to 1.25 V while RST holds the integrator and its biases start, and the VGA followed it at gain 6 through a clamp nfet of about 0.5 kohm; and the class-AB floating nfet joined A and B at about 0.7 V before the first stage was biased, so both output devices conducted (OUT 0.6 to 0.7 V, 3.1 mA from VDDA at tt). Fix: under CLAMP the VGA's INP leaves VINT for VBASE_VGA and FB goes onto OUT, so the op-amp follows VBASE_VGA; the clamp nfet is 8/0.15; 1 pF on VBN_AB makes the class-AB bias wait for the sinks' bias. OUT now peaks at 0.28 to 0.35 V under CLAMP (wakeup, four corners, vga_amp extracted, the rest schematic), and the own row wakeup_out_clamped holds it to 0.5 V.
 - **The input switch alone left a 1.04 V peak.** The compensated divider kept a charge from the start-up, and the loop held FB at INP while the divider's 40 ns relaxed. FB is shorted to OUT under CLAMP.
 - **A wider clamp alone did not work.** At 32/0.15, OUT still peaked at 0.49 V, as the start-up current lifted VBASE_VGA itself by 0.09 V. The start-up order in vga_amp, not the clamp's size, was the fix.
+
+## The VGA's loop under CLAMP
+
+- **The follower under CLAMP had 37.8 deg.** Under CLAMP vga_fb takes the op-amp's INP to VBASE_VGA and FB onto OUT, so the VGA is a follower with a feedback factor of about 1, while the sequencer kept C at the map's code for the gain, set for a feedback factor of 1/6.2 at code 31. The stability bench had held CLAMP low in every loop, so the state was never measured. With the loop broken at vga_amp's output under CLAMP, codes 23 to 31 (C = 0) had 45.7 deg at tt and 37.8 deg at ss_cold (least at code 28) against 50 (stability, vga_amp, int_amp and int_fb extracted, signoff sim at those corners, commit e97b339). Fix, the first attempt: while CLAMP is high the sequencer sets C to the map's code for gain code 0 (7, every Miller branch on), and on the edge where CLAMP falls it sets the code for G. The loop under CLAMP then has 75.6, 71.8, 78.3 and 74.4 deg at tt, ss_cold, ff_hot and ff_hot_low (stability, signoff sim at each corner). The row's least margin is the VBASE_VGA buffer's again, 61.0 deg at ss_cold. The stability bench now breaks the VGA's loop under CLAMP at every code, with the code that the sequencer sets then.
+- **C now moves when the clamp opens.** The 8 clocks before READY must cover the VGA's settling from the follower's compensation to the gain's. A new bench, gain_change, reads a pulse one clock after READY returns from a change of code 0 to 31. It is within 0.017 to 0.041% of the steady state at the four corners (own row gain_change_ready, at most 1%). OUT settles within about 50 ns of the clamp's release to 1 mV.
