@@ -36,7 +36,7 @@ The datasheet is [doc/datasheet.md](doc/datasheet.md): pins, operating condition
 
 ## Results
 
-The figures below come from one `signoff run signoff/ansvelo.toml` (SIGNOFF PASS) at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, low res and cap), ff_hot (ff, 1.89 V, 85 C, high res and cap) and ff_hot_low (ff, 1.71 V, 85 C, low res and cap). In every row the VGA op-amp (vga_amp) and the integrator's op-amp and feedback network (int_amp, int_fb) are their **extracted layouts** (Magic, capacitance only, finger-merged), and the VGA's feedback network (vga_fb) and the bias block are their **schematics** with the estimated wire loads of the levels; signoff labels such mixed rows "schematic". The mismatch row has 30 fixed-seed samples at ss_cold and ff_hot_low.
+The figures below come from one `signoff run signoff/ansvelo.toml` (SIGNOFF PASS, the clean-clone CI run of commit bdb93df) at the four corners of the locked limits: tt (1.8 V, 27 C), ss_cold (ss, 1.71 V, -20 C, low res and cap), ff_hot (ff, 1.89 V, 85 C, high res and cap) and ff_hot_low (ff, 1.71 V, 85 C, low res and cap). In every row the VGA op-amp (vga_amp) and the integrator's op-amp and feedback network (int_amp, int_fb) are their **extracted layouts** (Magic, capacitance only, finger-merged), and the VGA's feedback network (vga_fb) and the bias block are their **schematics** with the estimated wire loads of the levels; signoff labels such mixed rows "schematic". The mismatch row has 30 fixed-seed samples at ss_cold and ff_hot_low.
 
 | Row | Limit | tt | ss_cold | ff_hot | ff_hot_low | Bench |
 |---|---|---|---|---|---|---|
@@ -47,19 +47,20 @@ The figures below come from one `signoff run signoff/ansvelo.toml` (SIGNOFF PASS
 | Overshoot, worst code | at most 5% | 0 | 0 | 0 | 0 | pulse |
 | Nonlinearity, 0.02 to 0.4 pC, code 31 | at most 0.5% FS | 0.021% | 0.029% | 0.015% | 0.100% | linearity |
 | Nonlinearity with mismatch, worst of 30 | at most 0.5% FS | | 0.037% | | 0.145% | linearity |
-| Wake-up error, 0.2 pC 3 us after enable, sequencer RTL | at most 1% | 0.023% | 0.017% | 0.042% | 0.004% | wakeup |
-| OUT's highest value while CLAMP is high at wake-up (own row) | at most 0.5 V | 0.288 V | 0.283 V | 0.313 V | 0.351 V | wakeup |
+| Wake-up error, 0.2 pC 3 us after enable, sequencer RTL | at most 1% | 0.023% | 0.017% | 0.042% | 0.028% | wakeup |
+| OUT's highest value while CLAMP is high at wake-up (own row) | at most 0.5 V | 0.298 V | 0.305 V | 0.300 V | 0.344 V | wakeup |
+| Error one clock after READY returns from a change of code 0 to 31, sequencer RTL (own row) | at most 1% | 0.028% | 0.017% | 0.041% | 0.029% | gain_change |
 | Power-down current, reference off | at most 2 uA (ff_hot) | | | 0.35 uA | | pdcurrent |
 | Active power, enabled and idle, clock running, sequencer gate level | at most 6.0 mW (tt) | 3.47 mW | | | | power |
 | Least loop phase margin | at least 50 deg | 61.7 | 61.0 | 63.1 | 65.1 | stability |
 | Risetime ratio over codes (stretch) | at most 1.3 | 1.21 | 1.19 | 1.23 | 1.19 | pulse |
 | Model against transistors, 0.2 pC at code 16 | at most 2% | 0.153% | 0.205% | 0.097% | 0.035% | model |
 | Model's charge gain at code 31 (own row) | 2.4 to 3.6 mV/fC | 2.98 | 3.36 | 2.65 | 3.35 | model |
-| Sequencer bench: failures, checks | 0, at least 20 | 0 of 41 | | | | seq_bench (RTL, no corner) |
+| Sequencer bench: failures, checks | 0, at least 20 | 0 of 42 | | | | seq_bench (RTL, no corner) |
 | Sequencer outputs unknown after reset | 0 | 0 | | | | seq_reset (Icarus, no corner) |
-| Routed sequencer: violations; slack slow, fast (5% derate) | 0; at least 0 ns | 0; 0.491 ns, 0.168 ns | | | | seq_flow (no corner) |
+| Routed sequencer: violations; slack slow, fast (5% derate) | 0; at least 0 ns | 0; 0.128 ns, 0.094 ns | | | | seq_flow (no corner) |
 
-The least phase margin is the VBASE_VGA buffer's in every corner. The drawn integrator's loop has 72.0 to 74.4 deg (69.0 to 71.9 deg in reset), and the VGA's at least 72.4 deg over all 32 codes with OUT at rest (ff_hot_low). VBASE_VGA stays within 38 ohm from 10 Hz to 20 MHz at tt, ss_cold and ff_hot, but reaches 49.5 ohm near 8 MHz at ff_hot_low against the plan's 40 ohm; the gain error that it feeds is met, and the figure stands in `signoff/pending` as a budget. In the mismatch samples the output baseline at code 31 has a mean of 0.237 V and a sigma of 8.4 mV (ss_cold) and 8.6 mV (ff_hot_low), 0.211 to 0.253 V, about 26 mV 3-sigma against the plan's 20 mV, also a budget in `signoff/pending`; the highest full-scale peak is 1.600 V (ss_cold), and the nonlinearity stays within 0.15%. The active power is taken with the sequencer's gate-level netlist running on its 40 MHz clock from VDDD. The wake-up row runs the sequencer's RTL through ngspice's d_cosim: RST and CLAMP are released 2.233 us and READY rises 2.433 us after EN at tt, and the biases have settled 0.80 us after EN. Under CLAMP the VGA's input switch takes the op-amp's INP from VINT to VBASE_VGA and puts FB on OUT, so OUT follows VBASE_VGA from 0 V while the biases start (design review, finding 26).
+The least phase margin is the VBASE_VGA buffer's in every corner. The drawn integrator's loop has 72.0 to 74.4 deg (69.0 to 71.9 deg in reset), the VGA's at least 72.3 deg over all 32 codes with OUT at rest or held (ff_hot_low), and the VGA's under CLAMP, where the op-amp follows VBASE_VGA and the sequencer sets C to gain code 0's (every Miller branch on), at least 71.8 deg (ss_cold). VBASE_VGA stays within 38 ohm from 10 Hz to 20 MHz at tt, ss_cold and ff_hot, but reaches 49.5 ohm near 8 MHz at ff_hot_low against the plan's 40 ohm; the gain error that it feeds is met, and the figure stands in `signoff/pending` as a budget. In the mismatch samples the output baseline at code 31 has a mean of 0.237 V and a sigma of 8.4 mV (ss_cold) and 8.6 mV (ff_hot_low), 0.211 to 0.253 V, about 26 mV 3-sigma against the plan's 20 mV, also a budget in `signoff/pending`; the highest full-scale peak is 1.600 V (ss_cold), and the nonlinearity stays within 0.15%. The active power is taken with the sequencer's gate-level netlist running on its 40 MHz clock from VDDD. The wake-up row runs the sequencer's RTL through ngspice's d_cosim: RST and CLAMP are released 2.233 us and READY rises 2.433 us after EN at tt, and the biases have settled 0.80 us after EN. Under CLAMP the VGA's input switch takes the op-amp's INP from VINT to VBASE_VGA and puts FB on OUT, so OUT follows VBASE_VGA from 0 V while the biases start (design review, finding 26).
 
 Magic's kit rules count metal4 over metal3 under a MIM capacitor as coupling between its plates, 84 aF/um2 beside the MIM's 2 fF/um2; the MIM's top plate lies between the two metals at metal4's potential, so that coupling is likely not in silicon. On Cf it is 89 fF, and the extracted channel read 4.1% low at every code (gain error 6.48% at tt). Cf is drawn as 1.91 pF of MIM so that the extracted feedback capacitance is the 2.0 pF that the schematic had: without the coupling, the gain would read about 4.5% higher, a gain error of +2 to +3.7% over the codes, still within 5% (`doc/failures.md`).
 
@@ -109,7 +110,7 @@ make mismatch      # 50 mismatch samples of linearity (ss_cold, ff_hot_low) and 
 
 `.ci/run` builds everything (the netlists, the compensation map, the sequencer's RTL for d_cosim and its gate-level netlist), draws the layout, runs the tests and then `signoff run` on every configuration in `signoff/`: `signoff/ansvelo.toml` (every locked row at the four corners and the own rows, the channel with vga_amp, int_amp and int_fb as their finger-merged extractions, the model and the sequencer's benches, and four planted faults: comp_code_complement on stability, decay_length_tenth on the code-31 gain, the same patch as decay_length_tenth_model on the model's code-31 gain, and sequencer_count, the count cut to 8 clocks, on seq_bench), `signoff/vga_amp.toml` (DRC, LVS, extraction, the open-loop gain row, the area and the planted fault input_pair_swap), and `signoff/int_amp.toml` and `signoff/int_fb.toml` (DRC, LVS, extraction, one row and the area each).
 
-On a fresh clone of commit 43818c3 with an empty HOME, `.ci/run` took 21 min 6 s on 8 cores and exited 0: SIGNOFF PASS for ansvelo (the spec rows took 877 s, the four planted faults 310 s) and for int_amp, int_fb and vga_amp, 449 tests passed. A second run on commit 8c1cc1a, with a copy of the shared folder beside the clone so that the lock is compared, took 22 min 14 s (rows 929 s, faults 336 s) with the same verdicts and the same values. With every drawn cell simulated as its finger-merged extraction the time is within the plan's 30 minutes; the last runs before it, with vga_amp extracted one MOSFET a finger, took 28 min 35 s to 30 min 25 s.
+On a fresh clone of commit bdb93df with an empty HOME and a copy of the shared folder beside it, so that the lock is compared, `.ci/run` took 12 min 22 s on 8 cores and exited 0: SIGNOFF PASS for ansvelo (the 22 spec rows took 440 s, the four planted faults 246 s) and for int_amp, int_fb and vga_amp, 456 tests passed. Runs on commits 43818c3 and 8c1cc1a, one row fewer, took 21 min 6 s and 22 min 14 s on machines of the same kind. With every drawn cell simulated as its finger-merged extraction the time is within the plan's 30 minutes; the last runs before it, with vga_amp extracted one MOSFET a finger, took 28 min 35 s to 30 min 25 s.
 
 ## Tools
 

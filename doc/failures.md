@@ -103,5 +103,5 @@ Each failure met while designing the channel, with its cause and its fix. Figure
 
 ## The VGA's loop under CLAMP
 
-- **The follower under CLAMP had 37.8 deg.** Under CLAMP vga_fb takes the op-amp's INP to VBASE_VGA and FB onto OUT, so the VGA is a follower with a feedback factor of about 1, while the sequencer kept C at the map's code for the gain, set for a feedback factor of 1/6.2 at code 31. The stability bench had held CLAMP low in every loop, so the state was never measured. With the loop broken at vga_amp's output under CLAMP, codes 23 to 31 (C = 0) had 45.7 deg at tt and 37.8 deg at ss_cold (least at code 28) against 50 (stability, vga_amp, int_amp and int_fb extracted, signoff sim at those corners, commit e97b339). Fix, the first attempt: while CLAMP is high the sequencer sets C to the map's code for gain code 0 (7, every Miller branch on), and on the edge where CLAMP falls it sets the code for G. The loop under CLAMP then has 75.6, 71.8, 78.3 and 74.4 deg at tt, ss_cold, ff_hot and ff_hot_low (stability, signoff sim at each corner). The row's least margin is the VBASE_VGA buffer's again, 61.0 deg at ss_cold. The stability bench now breaks the VGA's loop under CLAMP at every code, with the code that the sequencer sets then.
+- **The follower under CLAMP had 37.8 deg.** Under CLAMP vga_fb takes the op-amp's INP to VBASE_VGA and FB onto OUT, so the VGA is a follower with a feedback factor of about 1, while the sequencer kept C at the map's code for the gain, set for a feedback factor of 1/6.2 at code 31. The stability bench had held CLAMP low in every loop, so the state was never measured. With the loop broken at vga_amp's output under CLAMP, codes 23 to 31 (C = 0) had 45.7 deg at tt and 37.8 deg at ss_cold (least at code 28) against 50 (stability, vga_amp, int_amp and int_fb extracted, signoff sim at those corners, commit e97b339). Fix, the first attempt: while CLAMP is high the sequencer sets C to the map's code for gain code 0 (7, every Miller branch on), and on the edge where CLAMP falls it sets the code for G. The loop under CLAMP then has 75.6, 71.8, 78.3 and 74.4 deg at tt, ss_cold, ff_hot and ff_hot_low (stability, signoff sim at each corner). The row's least margin is the VBASE_VGA buffer's again, 61.0 deg at ss_cold. At ss, 1.71 V, 85 C with low passives the loop under CLAMP has 70.8 deg, and 71.1 to 72.7 deg over 10 fixed-seed mismatch samples at ss_cold (the verification record). The stability bench now breaks the VGA's loop under CLAMP at every code, with the code that the sequencer sets then.
 - **C now moves when the clamp opens.** The 8 clocks before READY must cover the VGA's settling from the follower's compensation to the gain's. A new bench, gain_change, reads a pulse one clock after READY returns from a change of code 0 to 31. It is within 0.017 to 0.041% of the steady state at the four corners (own row gain_change_ready, at most 1%). OUT settles within about 50 ns of the clamp's release to 1 mV.

@@ -266,3 +266,14 @@ Runs at tt, vga_amp extracted and the other cells schematic:
 The times differ by where EN falls between clock edges: 0.1 us in wakeup and power, against clock edges at 5.5 ns plus multiples of 25 ns, and 0.1 us against edges at 13 ns plus multiples of 25 ns in seq_gates. The gate-level wake-up, `benches/wakeup_gates.spice`, has not been run to its end: at about 25 minutes a corner it stays outside CI, and no row reads it.
 
 The runs of trtol 1 with the 0.25 ns cap and with no cap simulated vga_amp as its schematic; those of trtol 2 and 3 its extraction, as CI does. The power row reads the last. In the first CI run on a clean clone the power bench, then at trtol 1 over 3.3 us, took 821 s and started 738 s into the rows (signoff starts runs in the order of the rows, and the power row follows the 64 linearity runs), so it finished last and CI took 34 min 3 s. The shorter read and trtol 3 cut it to about 600 s, and the row power_sequencer_count holds the sequencer's release to 2.2 to 2.26 us, so that a count that skips fails CI.
+
+## The VGA's loop under CLAMP
+
+The stability bench breaks the VGA's loop at vga_amp's output with CLAMP high at every gain code, with C at gain code 0's as the sequencer sets it then (vga_amp, int_amp and int_fb as their finger-merged extractions, bias and vga_fb schematic, commit bdb93df's design, 2026-12-23). Two runs beside CI's four corners:
+
+| Run | Least margin of the row | VGA under CLAMP, least over the 32 codes |
+|---|---|---|
+| ss, 1.71 V, 85 C, low passives (`signoff sim signoff/ansvelo.toml stability --corner ss_cold --at temp=85`) | 65.2 deg (VBASE_VGA buffer) | 70.8 deg |
+| ss_cold, 10 fixed-seed mismatch samples (`--samples 10`) | 60.5 to 62.4 deg (VBASE_VGA buffer), sigma 0.53 | 71.1 to 72.7 deg, sigma 0.42 |
+
+Before the repair, with C at the map's code for the gain, the same loop had 45.7 deg at tt and 37.8 deg at ss_cold (stability, `signoff sim` at those two corners, commit e97b339); the runs above were not made on that design. The crossings configuration in `verify/` does not run the stability bench; these two runs stand in for it on this loop.
