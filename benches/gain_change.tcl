@@ -25,11 +25,8 @@ if {$ready_rises > $first} {
     error "gain_change: READY rose at [expr {1e6 * $ready_rises}] us, after the pulse at [expr {1e6 * $first}] us"
 }
 
-lassign [measure::window $times [dict get $columns v(out)] $ready_rises [expr {$first + 0.4e-6}]] t v
-set early [dict get [measure::pulse $t $v $first] amplitude]
-lassign [measure::window $times [dict get $columns v(out)] [expr {$reference - 0.1e-6}] [expr {$reference + 0.34e-6}]] t v
-set late [dict get [measure::pulse $t $v $reference] amplitude]
-measure::print_figure error_pct [expr {100.0 * abs($early / $late - 1.0)}]
+lassign [measure::against_reference $times [dict get $columns v(out)] $first $ready_rises $reference] error early late
+measure::print_figure error_pct $error
 measure::print_figure amplitude_first_v $early
 measure::print_figure amplitude_reference_v $late
 measure::print_figure g_move_ns [expr {1e9 * ($g_moves - $change)}]

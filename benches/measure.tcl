@@ -271,6 +271,17 @@ proc measure::max_while_high {values condition level} {
     return $highest
 }
 
+# A pulse at 'first', read on the record from 'from' (its baseline is the mean from there to the
+# pulse), against a steady-state reference pulse at 'reference', read from 0.1 us before it: the
+# wake-up and gain-change benches. Returns {error_pct early late}, the error as |early/late - 1|.
+proc measure::against_reference {times values first from reference} {
+    lassign [window $times $values $from [expr {$first + 0.4e-6}]] t v
+    set early [dict get [pulse $t $v $first] amplitude]
+    lassign [window $times $values [expr {$reference - 0.1e-6}] [expr {$reference + 0.34e-6}]] t v
+    set late [dict get [pulse $t $v $reference] amplitude]
+    return [list [expr {100.0 * abs($early / $late - 1.0)}] $early $late]
+}
+
 # The samples of a record from 'from' to 'to'. Returns {times values}.
 proc measure::window {times values from to} {
     if {$from >= $to} { error "window: it must start before it ends" }

@@ -43,7 +43,11 @@ set common {
 .include design/comp_map.spice
 .include design/integrator.spice
 .include design/vga.spice
-.param code=31 reset=0 hold=0 clamp=0
+.param code=31 reset=0 state=0
+* the VGA loop's state: 0 OUT at rest; 1, 2 and 3 OUT held at 0.9 V, 1.3 V and VDDA - 0.15 V;
+* 4 under CLAMP, where the op-amp follows VBASE_VGA
+.param hold={state == 1 ? 0.9 : state == 2 ? 1.3 : state == 3 ? -0.15 : 0}
+.param clamp={state == 4 ? 1 : 0}
 Vdda VDDA 0 {vdd}
 Vbench BENCH 0 {vdd}
 Iref BENCH IREF 10e-6
@@ -91,7 +95,9 @@ dict set margins integrator_reset [margin_of [file join $dir loop_integrator_r1.
 
 # VGA loop at vga_amp's output; the input sits above VBASE_INT by (hold - VBASE_INT)/gain, so
 # OUT rests at about 'hold' (at rest with hold = 0). A negative hold counts down from the supply:
-# -0.15 holds OUT at VDDA - 0.15 V, the top of the swing at the least supply.
+# -0.15 holds OUT at VDDA - 0.15 V, the top of the swing at the least supply. Under CLAMP the
+# op-amp follows VBASE_VGA through the input switch, FB on OUT through the follow switch; the loop
+# through the clamp nfet and VBASE_VGA back to INP passes through OUT as well.
 set vga $common
 append vga {
 Vinput VINT VBASE_INT DC {hold != 0 ? ((hold > 0 ? hold : vdd + hold) - 0.139 * vdd) / (2 + 4 * code / 31) : 0}
@@ -105,46 +111,26 @@ Cwire_inp INP 0 4f
 .control
 set wr_vecnames
 set wr_singlescale
-foreach hold 0 0.9 1.3 -0.15
-  alterparam hold = $hold
+foreach state 0 1 2 3 4
+  alterparam state = $state
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     alterparam code = $code
     reset
     op
     let out_dc = v(out)
-    echo "out_c{$code}_h{$hold} = $&out_dc"
+    echo "out_c{$code}_s{$state} = $&out_dc"
 }
-append vga [injections "loop_vga_c{\$code}_h{\$hold}.txt" out amp_out vinject iinject]
-append vga "  end\nend\n"
-# Under CLAMP: the op-amp follows VBASE_VGA through the input switch, FB on OUT through the follow
-# switch; the loop through the clamp nfet and VBASE_VGA back to INP passes through OUT as well.
-append vga {
-alterparam hold = 0
-alterparam clamp = 1
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code = $code
-  reset
-  op
-  let out_dc = v(out)
-  echo "out_c{$code}_clamp = $&out_dc"
-}
-append vga [injections "loop_vga_c{\$code}_clamp.txt" out amp_out vinject iinject]
-append vga "end\n.endc\n"
+append vga [injections "loop_vga_c{\$code}_s{\$state}.txt" out amp_out vinject iinject]
+append vga "  end\nend\n.endc\n"
 set log [deck::run stability_vga $vga]
-foreach hold {0 0.9 1.3 -0.15} name {at_rest held_0v9 held_1v3 held_top} {
+foreach state {0 1 2 3 4} name {at_rest held_0v9 held_1v3 held_top under_clamp} {
     foreach code [measure::range 0 31] {
-        dict set vga_margins $name $code [margin_of [file join $dir loop_vga_c${code}_h$hold.txt]]
-        dict set vga_out $name $code [deck::value $log out_c${code}_h$hold]
+        dict set vga_margins $name $code [margin_of [file join $dir loop_vga_c${code}_s$state.txt]]
+        dict set vga_out $name $code [deck::value $log out_c${code}_s$state]
     }
     lassign [measure::worst [dict get $vga_margins $name] min] code value
     dict set margins "vga_code${code}_$name" $value
 }
-foreach code [measure::range 0 31] {
-    dict set vga_margins under_clamp $code [margin_of [file join $dir loop_vga_c${code}_clamp.txt]]
-    dict set vga_out under_clamp $code [deck::value $log out_c${code}_clamp]
-}
-lassign [measure::worst [dict get $vga_margins under_clamp] min] code value
-dict set margins "vga_code${code}_under_clamp" $value
 
 # VBASE_VGA with the VGA at code 31 as its load: the impedance at the legs' end, and the buffer's
 # loop by Blackman's relation at its output, whose short kills the loop. The open loop holds the

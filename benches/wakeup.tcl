@@ -10,11 +10,8 @@ set columns [measure::read_columns [file join $env(SIGNOFF_DIR) wakeup.txt] \
      v(xchannel.rst) v(xchannel.clamp) v(ready)}]
 set times [dict get $columns time]
 
-lassign [measure::window $times [dict get $columns v(out)] [expr {$first - 0.1e-6}] [expr {$first + 0.4e-6}]] t v
-set early [dict get [measure::pulse $t $v $first] amplitude]
-lassign [measure::window $times [dict get $columns v(out)] [expr {$reference - 0.1e-6}] [expr {$reference + 0.34e-6}]] t v
-set late [dict get [measure::pulse $t $v $reference] amplitude]
-measure::print_figure error_pct [expr {100.0 * abs($early / $late - 1.0)}]
+lassign [measure::against_reference $times [dict get $columns v(out)] $first [expr {$first - 0.1e-6}] $reference] error early late
+measure::print_figure error_pct $error
 measure::print_figure amplitude_first_v $early
 measure::print_figure amplitude_reference_v $late
 

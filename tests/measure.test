@@ -350,3 +350,25 @@ check_error "falling cross: a rising signal never falls" {measure::falling_cross
 check_error "falling cross: none after the start" {measure::falling_cross $times $twice 0.9 7} "*never falls*"
 check_error "falling cross: unequal lengths" {measure::falling_cross $times [lrange $twice 1 end] 0.9 0} "*differ in length*"
 check_error "falling cross: a garbled sample" {measure::falling_cross {0 1 2} {1.8 x 0} 0.9 0} "*is no number*"
+
+# against a reference: 0.6 V at 50 ns read against 0.5 V at 1.05 us, and the other way round
+proc two_pulses {first second} {
+    lassign [synthetic_pulse 0.25 $first 50e-9 20e-9 0.0] times values
+    lassign [synthetic_pulse 0.25 $second 50e-9 20e-9 0.0] later later_values
+    foreach t $later v $later_values {
+        lappend times [expr {$t + 1e-6}]
+        lappend values $v
+    }
+    return [list $times $values]
+}
+lassign [two_pulses 0.6 0.5] times values
+lassign [measure::against_reference $times $values 50e-9 0 1.05e-6] error early late
+check_near "against reference: 20% high" {set error} 20.0 1e-3
+check_near "against reference: the first amplitude" {set early} 0.6 1e-6
+check_near "against reference: the reference amplitude" {set late} 0.5 1e-6
+lassign [two_pulses 0.5 0.6] times values
+check_near "against reference: 16.7% low, the other way round" {lindex [measure::against_reference $times $values 50e-9 0 1.05e-6] 0} 16.6667 1e-3
+lassign [two_pulses 0.6 0.6] times values
+check_near "against reference: equal pulses" {lindex [measure::against_reference $times $values 50e-9 0 1.05e-6] 0} 0.0 1e-6
+check_error "against reference: no reference pulse in the record" {measure::against_reference $times $values 50e-9 0 3e-6} "*outside*"
+check_error "against reference: no samples before the first pulse" {measure::against_reference $times $values 50e-9 50e-9 1.05e-6} "*no samples before*"
