@@ -1,11 +1,11 @@
-* Fixture of the wake-up and gain-change benches: the whole channel with the sequencer as its RTL in Icarus, through
-* ngspice's d_cosim (build/cosim/ansvelo_seq.vvp, made by `make`), in place of its gate-level
-* netlist, whose wake-up run takes about 40 minutes a corner (benches/wakeup_gates.spice). The
-* subcircuit has the ports and inner names of ansvelo_channel, so that both benches read the same
-* nodes. Each logic output drives the core through about 1 kohm with 1 ns edges and 20 fF of wire,
-* from the corner's logic supply. A deck sets code, q, tq, q2 and tq2 and drives en_drive and IREF;
-* GAIN is code_before until t_change and code after it (a deck with no gain change sets both codes
-* alike).
+* Fixture of the wake-up and gain-change benches: the whole channel with the sequencer as its RTL
+* in Icarus, through ngspice's d_cosim (build/cosim/ansvelo_seq.vvp, made by `make`), in place of
+* its gate-level netlist, whose wake-up run takes about 40 minutes a corner
+* (benches/wakeup_gates.spice). The subcircuit has the ports and inner names of ansvelo_channel, so
+* that both read the same nodes. Each logic output drives the core through about 1 kohm with 1 ns
+* edges and 20 fF of wire, from the corner's logic supply. A deck sets code, code_before, t_change,
+* q, tq, q2 and tq2 and drives en_drive and IREF: GAIN is code_before until t_change and code after
+* it (a deck with no gain change sets both codes alike).
 
 .include design/comp_map.spice
 .include design/integrator.spice

@@ -13,8 +13,9 @@
 // C is the map's code for gain code 0 (all branches on); on the edge where CLAMP falls, C becomes
 // the map's code for G. A gain change while enabled holds CLAMP for 16 clocks and READY low
 // meanwhile, and READY comes back 8 clocks after the clamp opens, as at wake-up; those 8 clocks
-// also cover the VGA's settling from the follower's compensation to the gain's. GAIN is synchronous to CLK. Every output except EN_A comes
-// from a flip-flop, so the analog lines never see a decoding glitch.
+// also cover the VGA's settling from the follower's compensation to the gain's. GAIN is
+// synchronous to CLK. Every output except EN_A comes from a flip-flop, so the analog lines never
+// see a decoding glitch.
 
 module ansvelo_seq
   import ansvelo_comp_map::*;
